@@ -79,11 +79,64 @@ by about 0.04 % FS.
 
 Input cell slow at code 0
 -------------------------
-With the bench's 0.5 pF source capacitance, the input cell's diode node leaves
-code 255 on a subthreshold tail and still sources about 10 % FS 700 ns after
-the code drops to 0. The pattern bench first read code 0 straight after a
-full-scale read and missed by 3.1 % FS. The bench now steps to code 0 from
-code 85, where the tail is about 1 % FS. The cell itself is unchanged.
+The first input cell was a cascoded PMOS diode with icode on its gate. After a
+step from code 255 to 0 the diode ran out of current while it charged the
+bench's 0.5 pF, so it left on a subthreshold tail, and at code 0 the node
+settles near 1.1 V (fs_cold), where the bench's 10 Mohm keeps drawing about
+0.11 uA through it. For a while the pattern bench stepped to code 0 from code
+85 instead, and passed with 1.4 to 1.8 % FS. With code 0 read straight after
+code 255 again, the first cell still sourced 17.6 to 23.7 % FS in that
+transfer (4.5 to 8.1 % FS of it through the 10 Mohm), and the pattern bench
+missed by 9.5 to 10.9 % FS at all five corners (``signoff sim
+signoff/bank.toml pattern`` with the first cell and the present bench,
+schematic, 2026-12-20).
+
+The cell now has a low-impedance input. icode is the source of a common-gate
+NMOS (xmcg) whose drain feeds the PMOS diode, and a sink (xms) draws a
+standing 0.66 uA through both, so neither runs at zero current at code 0.
+The gate line vg comes from a replica of xmcg at the same current density
+standing on 480 um of res_high_po, which puts icode near 0.15 V at code 0 and
+0.09 to 0.12 V at full scale. The output mirror passes the standing current
+on to a matched sink (xmso) under its own common-gate device (xmco), so the
+two sinks see the same drain voltage at code 0. Both lines are fed from vbr.
+
+Two details mattered, both found with a testbench of the cell alone (not kept
+in the project). vg is a 0.5 Mohm line. The charge that each code step couples
+into it came back over microseconds and dragged icode, whose 0.5 pF then
+carried 0.1 to 0.3 % FS of the current 400 ns after the step, so vg now
+carries 3.3 pF of MIM. After that the diode node set the settling, with a
+time constant near 55 ns at 0.5 uA in a 1.2/6 mirror, so the standing current
+went up to 0.66 uA and the mirror down to 0.84/4.2 (the same W/L).
+
+The pattern bench reads code 0 straight after code 255 again and prints what
+the cell sources in that transfer. From ``signoff sim signoff/bank.toml
+pattern``, schematic, 2026-12-20:
+
+============  ==================  ================  ===========  =========
+corner        code0_residual_pct  code0_source_pct  icode_255_v  error_pct
+============  ==================  ================  ===========  =========
+typical       1.00                0.91              0.109        0.30
+slow_cold     0.96                0.96              0.119        0.28
+fast_hot      1.18                0.86              0.095        0.61
+sf_cold       0.89                0.89              0.107        0.30
+fs_cold       0.98                0.87              0.105        0.31
+============  ==================  ================  ===========  =========
+
+code0_source_pct is the mean V(icode) in the frame over the source's 10 Mohm,
+that is the current that the source itself draws from the cell at 0.15 V. Only
+a lower input level reduces it, and that takes compliance from the code source
+at full scale and pushes xms out of saturation there. The cell's own share is
+at most 0.32 % FS (fast_hot). In the cell testbench about 0.2 % FS of that
+is static, because the diode-side cascode runs in triode at 0.66 uA and the two mirror drains then
+differ by about 0.1 V. Note that the standing current also turns any mismatch
+of the mirror and of the two sinks into an offset at code 0, which these
+corner runs do not show.
+
+Every % FS figure of the other benches is scaled by the input cell's own
+full-scale read, which was 4 to 7 % higher with the first cell, mostly from
+the current that the 10 Mohm drew at full scale. The hold drift at fast_hot,
+for example, went from -0.516 to -0.551 % FS with the same drift in volts.
+Power at typical went from 33.0 to 36.4 uW.
 
 Noise bench on an inconsistent operating point
 ----------------------------------------------

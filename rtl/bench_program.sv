@@ -71,8 +71,8 @@ module bench_program (
           6'd1: e = read(NOTHING);               // 2     V0
           6'd2: e = idle(1);                     // 3
           6'd3: e = read(INPUT_CELL);            // 4     code 255
-          6'd4: e = idle(1);                     // 5
-          6'd5: e = read(INPUT_CELL);            // 6     code a
+          6'd4: e = read(INPUT_CELL);            // 5     code 255 again
+          6'd5: e = read(INPUT_CELL);            // 6     code a, one transfer after 255
           6'd6: e = load(0);                     // 7
           6'd7: e = copy(0, 1);                  // 8
           6'd8: e = idle(1);                     // 9

@@ -378,7 +378,7 @@ module tb_ctrl_phase;
     new_plan(name);
     case (number)
       0: begin
-        idle(2); read(5); idle(1); read(4); idle(1); read(4); load(0); copy(0, 1); idle(1);
+        idle(2); read(5); idle(1); read(4); read(4); read(4); load(0); copy(0, 1); idle(1);
         read(4); load(0); idle(1); read(4); load(2); copy(2, 3); idle(1); read(4); load(2);
         read(0); read(1); read(2); read(3);
       end
