@@ -6,7 +6,7 @@ COSIM = build/cosim/bank_cosim.vvp
 RTL = rtl/bank_cosim.sv rtl/bench_program.sv rtl/ctrl_phase.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gmid test signoff check bench clean
+.PHONY: all rtl gmid test signoff check bench crossed clean
 
 all: rtl gmid
 
@@ -33,6 +33,13 @@ check: test signoff
 # one bench at one corner while designing: make bench BENCH=gain CORNER=fast_hot
 bench: rtl
 	signoff sim signoff/bank.toml $(BENCH) --corner $(CORNER)
+
+# crossed corners of the specification's ranges, once and outside CI; doc/corners.rst records the table
+crossed: rtl
+	@mkdir -p build
+	@signoff sim benches/crossed/crossed.toml loop pattern bias -j 2 --out build/crossed > build/crossed.log 2>&1; \
+	status=$$?; $(PYTHON) benches/crossed/table.py build/crossed; \
+	[ $$status -eq 0 ] || echo "signoff sim exited with $$status, see build/crossed.log"; exit $$status
 
 clean:
 	rm -rf build
