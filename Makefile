@@ -6,9 +6,9 @@ COSIM = build/cosim/bank_cosim.vvp
 RTL = rtl/bank_cosim.sv rtl/bench_program.sv rtl/ctrl_phase.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gmid test signoff check bench clean
+.PHONY: all rtl gmid layout layout-plot test signoff check bench clean
 
-all: rtl gmid
+all: rtl gmid layout
 
 rtl: $(COSIM)
 
@@ -21,11 +21,20 @@ gmid:
 	$(PYTHON) -m basalt.gmid sweep --out build/gmid
 	$(PYTHON) -m basalt.gmid plot --tables build/gmid --out doc/plots/gmid.png
 
+# core layout under build/gds, and the committed plot doc/plots/core_layout.png
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core_layout.py
+	$(PYTHON) layout/core_layout.py --out $@
+
+layout-plot: layout
+	$(PYTHON) layout/core_layout.py --out build/gds/core.gds --png doc/plots/core_layout.png
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff

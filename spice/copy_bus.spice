@@ -36,7 +36,4 @@ xs2 x2 b2d bus vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 xs3 x3 b3d bus vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsl xin ldd bus vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsr xrd rdd bus vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* wire load estimate, metal 2 across the four registers
-cwbus bus vss 6f
 .ends copy_bus

@@ -66,9 +66,4 @@ xcn2 cancel enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xkp cancel vbp cancel vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 0.93 of the xmpc gate at the same L, because xmpc runs at a low overdrive in saturation
 xkc cancel vcasp cancel vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1.5 ad=1.62 as=1.62 pd=11.78 ps=11.78
-
-* wire load estimates
-cwx x vss 3f
-cwgc gc vss 1f
-cwgf gf vss 1f
 .ends s2i_register
