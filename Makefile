@@ -21,13 +21,12 @@ gmid:
 	$(PYTHON) -m basalt.gmid sweep --out build/gmid
 	$(PYTHON) -m basalt.gmid plot --tables build/gmid --out doc/plots/gmid.png
 
-# core layout under build/gds, and the committed plot doc/plots/core_layout.png
-layout: build/gds/core.gds
+# core layout into build/gds/core.gds; layout-plot also remakes the committed
+# doc/plots/core_layout.png
+layout:
+	$(PYTHON) layout/core_layout.py --out build/gds/core.gds
 
-build/gds/core.gds: layout/core_layout.py
-	$(PYTHON) layout/core_layout.py --out $@
-
-layout-plot: layout
+layout-plot:
 	$(PYTHON) layout/core_layout.py --out build/gds/core.gds --png doc/plots/core_layout.png
 
 test: rtl

@@ -1,4 +1,4 @@
-"""Draws the core (four S2I registers on the copy bus) as build/gds/core.gds."""
+"""Draws the core (four S2I registers on the copy bus) into build/gds/core.gds."""
 
 import argparse
 import math
@@ -8,80 +8,96 @@ from pathlib import Path
 
 import gdstk
 
-# Device sizes, copied from spice/s2i_register.spice and spice/copy_bus.spice.
-# name: (model, W, L, fingers, drain, gate, source); NMOS bodies are vss, PMOS bodies vdd.
-REGISTER = {
-    # phase drivers
-    "xen1": ("nfet", 0.42, 0.15, 1, "enb", "en", "vss"),
-    "xen2": ("pfet", 0.84, 0.15, 1, "enb", "en", "vdd"),
-    "xen3": ("nfet", 0.42, 0.15, 1, "end", "enb", "vss"),
-    "xen4": ("pfet", 0.84, 0.15, 1, "end", "enb", "vdd"),
-    "xsc1": ("nfet", 0.42, 0.15, 1, "scb", "sc", "vss"),
-    "xsc2": ("pfet", 0.84, 0.15, 1, "scb", "sc", "vdd"),
-    "xsc3": ("nfet", 0.42, 0.15, 1, "scd", "scb", "vss"),
-    "xsc4": ("pfet", 0.84, 0.15, 1, "scd", "scb", "vdd"),
-    "xsf1": ("nfet", 0.42, 0.15, 1, "sfb", "sf", "vss"),
-    "xsf2": ("pfet", 0.84, 0.15, 1, "sfb", "sf", "vdd"),
-    "xsf3": ("nfet", 0.42, 0.15, 1, "sfd", "sfb", "vss"),
-    "xsf4": ("pfet", 0.84, 0.15, 1, "sfd", "sfb", "vdd"),
-    "xsr1": ("nfet", 0.42, 0.15, 1, "srb", "sr", "vss"),
-    "xsr2": ("pfet", 0.84, 0.15, 1, "srb", "sr", "vdd"),
-    "xsr3": ("nfet", 0.42, 0.15, 1, "srd", "srb", "vss"),
-    "xsr4": ("pfet", 0.84, 0.15, 1, "srd", "srb", "vdd"),
+# Device sizes, copied from spice/s2i_register.spice and spice/copy_bus.spice:
+# model, W (um), L (um), fingers
+SIZES = {
+    # register phase drivers
+    "xen1": ("nfet", 0.42, 0.15, 1),
+    "xen2": ("pfet", 0.84, 0.15, 1),
+    "xen3": ("nfet", 0.42, 0.15, 1),
+    "xen4": ("pfet", 0.84, 0.15, 1),
+    "xsc1": ("nfet", 0.42, 0.15, 1),
+    "xsc2": ("pfet", 0.84, 0.15, 1),
+    "xsc3": ("nfet", 0.42, 0.15, 1),
+    "xsc4": ("pfet", 0.84, 0.15, 1),
+    "xsf1": ("nfet", 0.42, 0.15, 1),
+    "xsf2": ("pfet", 0.84, 0.15, 1),
+    "xsf3": ("nfet", 0.42, 0.15, 1),
+    "xsf4": ("pfet", 0.84, 0.15, 1),
+    "xsr1": ("nfet", 0.42, 0.15, 1),
+    "xsr2": ("pfet", 0.84, 0.15, 1),
+    "xsr3": ("nfet", 0.42, 0.15, 1),
+    "xsr4": ("pfet", 0.84, 0.15, 1),
 
     # cascode-gate transmission gate and pull-down
-    "xcgn": ("nfet_lvt", 0.42, 0.15, 1, "ncg", "end", "vcasn"),
-    "xcgp": ("pfet", 0.42, 0.15, 1, "ncg", "enb", "vcasn"),
-    "xcgd": ("nfet", 0.42, 0.15, 1, "ncg", "enb", "vss"),
+    "xcgn": ("nfet_lvt", 0.42, 0.15, 1),
+    "xcgp": ("pfet", 0.42, 0.15, 1),
+    "xcgd": ("nfet", 0.42, 0.15, 1),
 
     # PMOS source and cascode
-    "xmp": ("pfet_lvt", 1.2, 6, 1, "px", "vbp", "vdd"),
-    "xmpc": ("pfet_lvt", 6, 1.5, 2, "x", "vcasp", "px"),
+    "xmp": ("pfet_lvt", 1.2, 6, 1),
+    "xmpc": ("pfet_lvt", 6, 1.5, 2),
 
-    # coarse and fine memory with cascodes
-    "xmcc": ("nfet_lvt", 4, 1, 2, "x", "ncg", "dc"),
-    "xmc": ("nfet_lvt", 1.5, 3, 1, "dc", "gc", "vss"),
-    "xmfc": ("nfet_lvt", 0.6, 1, 1, "x", "ncg", "df"),
-    "xmf": ("nfet_lvt", 1.5, 20, 1, "df", "gf", "vss"),
+    # coarse and fine memory with their cascodes
+    "xmcc": ("nfet_lvt", 4, 1, 2),
+    "xmc": ("nfet_lvt", 1.5, 3, 1),
+    "xmfc": ("nfet_lvt", 0.6, 1, 1),
+    "xmf": ("nfet_lvt", 1.5, 20, 1),
 
     # gate switches and their dummies
-    "xssc": ("nfet_lvt", 0.84, 0.15, 1, "x", "scd", "gc"),
-    "xdsc": ("nfet_lvt", 0.42, 0.15, 1, "gc", "scb", "gc"),
-    "xssf": ("nfet_lvt", 0.84, 0.15, 1, "x", "sfd", "gf"),
-    "xdsf": ("nfet_lvt", 0.42, 0.15, 1, "gf", "sfb", "gf"),
-    "xssr": ("nfet_lvt", 0.84, 0.15, 1, "vref", "srd", "gf"),
-    "xdsr": ("nfet_lvt", 0.42, 0.15, 1, "gf", "srb", "gf"),
+    "xssc": ("nfet_lvt", 0.84, 0.15, 1),
+    "xdsc": ("nfet_lvt", 0.42, 0.15, 1),
+    "xssf": ("nfet_lvt", 0.84, 0.15, 1),
+    "xdsf": ("nfet_lvt", 0.42, 0.15, 1),
+    "xssr": ("nfet_lvt", 0.84, 0.15, 1),
+    "xdsr": ("nfet_lvt", 0.42, 0.15, 1),
 
     # kick cancel for vbp and vcasp
-    "xcn1": ("nfet", 0.42, 0.15, 1, "cancel", "enb", "vss"),
-    "xcn2": ("pfet", 0.84, 0.15, 1, "cancel", "enb", "vdd"),
-    "xkp": ("pfet_lvt", 0.42, 6, 1, "cancel", "vbp", "cancel"),
-    "xkc": ("pfet_lvt", 5.6, 1.5, 2, "cancel", "vcasp", "cancel"),
+    "xcn1": ("nfet", 0.42, 0.15, 1),
+    "xcn2": ("pfet", 0.84, 0.15, 1),
+    "xkp": ("pfet_lvt", 0.42, 6, 1),
+    "xkc": ("pfet_lvt", 5.6, 1.5, 2),
 
-    # this register's bus switch and line drivers (xs0, xd0a to xd0d for register 0)
-    "xs": ("nfet_lvt", 0.84, 0.15, 1, "x", "bd", "bus"),
-    "xda": ("nfet", 0.42, 0.15, 1, "bb", "b", "vss"),
-    "xdb": ("pfet", 0.84, 0.15, 1, "bb", "b", "vdd"),
-    "xdc": ("nfet", 0.42, 0.15, 1, "bd", "bb", "vss"),
-    "xdd": ("pfet", 0.84, 0.15, 1, "bd", "bb", "vdd"),
+    # bus switches and their line drivers (xs, xda to xdd stand for xs0, xd0a to xd0d of each register)
+    "xs": ("nfet_lvt", 0.84, 0.15, 1),
+    "xsl": ("nfet_lvt", 0.84, 0.15, 1),
+    "xsr": ("nfet_lvt", 0.84, 0.15, 1),
+    "xda": ("nfet", 0.42, 0.15, 1),
+    "xdb": ("pfet", 0.84, 0.15, 1),
+    "xdc": ("nfet", 0.42, 0.15, 1),
+    "xdd": ("pfet", 0.84, 0.15, 1),
+    "xdla": ("nfet", 0.42, 0.15, 1),
+    "xdlb": ("pfet", 0.84, 0.15, 1),
+    "xdlc": ("nfet", 0.42, 0.15, 1),
+    "xdld": ("pfet", 0.84, 0.15, 1),
+    "xdra": ("nfet", 0.42, 0.15, 1),
+    "xdrb": ("pfet", 0.84, 0.15, 1),
+    "xdrc": ("nfet", 0.42, 0.15, 1),
+    "xdrd": ("pfet", 0.84, 0.15, 1),
 }
 
-# load and read switches of the bus with their line drivers
-BUS_END = {
-    "xsl": ("nfet_lvt", 0.84, 0.15, 1, "xin", "ldd", "bus"),
-    "xsr": ("nfet_lvt", 0.84, 0.15, 1, "xrd", "rdd", "bus"),
-    "xdla": ("nfet", 0.42, 0.15, 1, "ldb", "ld", "vss"),
-    "xdlb": ("pfet", 0.84, 0.15, 1, "ldb", "ld", "vdd"),
-    "xdlc": ("nfet", 0.42, 0.15, 1, "ldd", "ldb", "vss"),
-    "xdld": ("pfet", 0.84, 0.15, 1, "ldd", "ldb", "vdd"),
-    "xdra": ("nfet", 0.42, 0.15, 1, "rdb", "rd", "vss"),
-    "xdrb": ("pfet", 0.84, 0.15, 1, "rdb", "rd", "vdd"),
-    "xdrc": ("nfet", 0.42, 0.15, 1, "rdd", "rdb", "vss"),
-    "xdrd": ("pfet", 0.84, 0.15, 1, "rdd", "rdb", "vdd"),
+# Wiring as drain, gate, source; NMOS bodies are vss and PMOS bodies vdd
+NETS = {
+    "xen1": "enb en vss", "xen2": "enb en vdd", "xen3": "end enb vss", "xen4": "end enb vdd",
+    "xsc1": "scb sc vss", "xsc2": "scb sc vdd", "xsc3": "scd scb vss", "xsc4": "scd scb vdd",
+    "xsf1": "sfb sf vss", "xsf2": "sfb sf vdd", "xsf3": "sfd sfb vss", "xsf4": "sfd sfb vdd",
+    "xsr1": "srb sr vss", "xsr2": "srb sr vdd", "xsr3": "srd srb vss", "xsr4": "srd srb vdd",
+    "xcgn": "ncg end vcasn", "xcgp": "ncg enb vcasn", "xcgd": "ncg enb vss",
+    "xmp": "px vbp vdd", "xmpc": "x vcasp px",
+    "xmcc": "x ncg dc", "xmc": "dc gc vss", "xmfc": "x ncg df", "xmf": "df gf vss",
+    "xssc": "x scd gc", "xdsc": "gc scb gc",
+    "xssf": "x sfd gf", "xdsf": "gf sfb gf",
+    "xssr": "vref srd gf", "xdsr": "gf srb gf",
+    "xcn1": "cancel enb vss", "xcn2": "cancel enb vdd",
+    "xkp": "cancel vbp cancel", "xkc": "cancel vcasp cancel",
+    "xs": "x bd bus", "xda": "bb b vss", "xdb": "bb b vdd", "xdc": "bd bb vss", "xdd": "bd bb vdd",
+    "xsl": "xin ldd bus", "xdla": "ldb ld vss", "xdlb": "ldb ld vdd", "xdlc": "ldd ldb vss", "xdld": "ldd ldb vdd",
+    "xsr": "xrd rdd bus", "xdra": "rdb rd vss", "xdrb": "rdb rd vdd", "xdrc": "rdd rdb vss", "xdrd": "rdd rdb vdd",
 }
 
-# Rows from top to bottom, devices left to right; "~" mirrors a device.
-# Channel A runs between the two digital rows, channel B between the analog ones.
+# Rows from top to bottom, devices from left to right; "~" mirrors a device and
+# "-" leaves a gap. Channel A runs between the two digital rows and channel B
+# between the two analog ones.
 REGISTER_ROWS = {
     "pdig": "xen2 xen4 xcgp xcn2 xsf2 xsf4 xsr2 xsr4 xsc2 xsc4 xdb xdd",
     "ndig": "xen1 xen3 xcgd xcn1 xsf1 xsf3 xsr1 xsr3 xsc1 xsc3 xda xdc - xcgn",
@@ -94,16 +110,23 @@ BUS_END_ROWS = {
     "nana": "xsl xsr",
     "pana": "",
 }
+CHANNEL = {"pdig": "A", "ndig": "A", "nana": "B", "pana": "B"}
+
+# Memory transistors get dummy gates and a guard ring. Storage nets stay in
+# their row on metal 2 straps, because any coupling from x to a storage gate
+# acts as output conductance: 0.03 fF from x to gc costs about 0.1 % of gain.
 MEMORY = {"xmc", "xmf"}
 STORAGE = {"gc", "gf"}
 SWITCH_GAP = 0.35
-PORTS = ["en", "sc", "sf", "sr", "b"]
-# Bias lines and the bus span the slice, on fixed tracks above and below the others.
-# The bias lines keep the switched lines off the storage gates, and empty tracks
-# (None) keep the bus off vbp and vcasp, because a kick on them moves every
-# register's source current.
+DUMMY_L = 0.5
+
+# Bias lines and the bus span the slice, on fixed tracks above and below the
+# others. The bias lines keep the switched lines away from the storage gates,
+# and empty tracks (None) keep the bus off vbp and vcasp, because a kick on
+# them moves every register's source current.
 BIAS = {"A": ([], [None, "vcasn"]), "B": (["vref", "vcasp", "vbp"], [None, None, "bus"])}
 TRACK_ORDER = ["x", "df", "dc", "px", "cancel", "ncg"]
+PORTS = ["en", "sc", "sf", "sr", "b"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -115,7 +138,6 @@ LABELS = {"met1": (68, 5), "met2": (69, 5)}
 SUPPLY = {"vdd", "vss"}
 GRID = 0.005
 TRACK_PITCH = 0.46
-DUMMY_L = 0.5
 MARGIN = 0.5
 
 
@@ -144,28 +166,35 @@ def merge_spans(spans, gap):
 
 
 class Row:
-    """One row of devices drawn in its own frame: diffusion from y = 0 up, rail above,
-    channel below. Rows that face up are mirrored when they are placed."""
+    """A row of devices in its own frame: diffusion from y = 0 up, gate contacts
+    and rail above it, channel below. Rows whose channel lies above are placed
+    mirrored. PMOS rows reach their channel on metal 3, NMOS rows on metal 1."""
 
-    def __init__(self, kind, names, table, wmax=None):
+    def __init__(self, kind, names, wmax=None):
         self.kind = kind
         self.stub = "met3" if kind == "p" else "met1"
         self.pitch = 0.66 if kind == "p" else 0.46
         self.items = names.split()
-        self.table = table
-        devices = [table[name.lstrip("~")] for name in self.items if name != "-"]
-        self.wmax = wmax or max([snap(d[1] / d[3]) for d in devices], default=0.84)
+        sizes = [SIZES[name.lstrip("~")] for name in self.items if name != "-"]
+        self.wmax = wmax or max([snap(w / fingers) for _, w, _, fingers in sizes], default=0.84)
         self.head = self.wmax + 0.33
         self.rail = self.wmax + 0.935
         self.shapes, self.pads, self.lvt, self.heads, self.guards = [], [], [], [], []
         self.local = {}
-        self.width = self.place()
+        x = MARGIN
+        for name in self.items:
+            if name == "-":
+                x += 0.6
+            elif name.lstrip("~") in MEMORY:
+                x = self.memory(x, name.lstrip("~"), name.startswith("~")) + 0.6
+            else:
+                x = self.device(x, name.lstrip("~"), name.startswith("~")) + 0.4
+        self.width = x - 0.4 + MARGIN
 
     def add(self, layer, x0, x1, y0, y1):
         self.shapes.append((layer, x0, x1, y0, y1))
 
-    def contact_head(self, x, y=None):
-        y = self.head if y is None else y
+    def contact_head(self, x, y):
         self.add("poly", x - 0.165, x + 0.165, y - 0.165, y + 0.165)
         self.add("licon", x - 0.085, x + 0.085, y - 0.085, y + 0.085)
         self.add("li", x - 0.085, x + 0.085, y - 0.18, y + 0.18)
@@ -174,21 +203,9 @@ class Row:
     def to_rail(self, x, y):
         self.add("li", x - 0.085, x + 0.085, y, self.rail)
 
-    def place(self):
-        x = MARGIN
-        for name in self.items:
-            if name == "-":
-                x += 0.6
-                continue
-            bare = name.lstrip("~")
-            if bare in MEMORY:
-                x = self.memory(x, bare, name.startswith("~"))
-            else:
-                x = self.device(x, bare, name.startswith("~")) + 0.4
-        return x - 0.4 + MARGIN
-
     def device(self, x, name, mirror):
-        model, w, l, fingers, drain, gate, source = self.table[name]
+        model, w, l, fingers = SIZES[name]
+        drain, gate, source = NETS[name].split()
         finger = snap(w / fingers)
         nets = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
         storage = [net in STORAGE for net in nets]
@@ -200,8 +217,8 @@ class Row:
         first = 0.23 + gap
         last = first + (fingers - 1) * step + l
 
-        # gate contact: on a long gate, else beside the device, or under the storage
-        # side of a switch so that no gate line runs between the storage straps
+        # gate contact: on a long gate, else beside the device, or for a switch
+        # under its storage side, so that no gate line runs among the straps
         long_gate = step >= 2 * self.pitch and not any(storage)
         below = any(storage) and not long_gate
         if long_gate:
@@ -219,6 +236,7 @@ class Row:
         def rect(layer, u0, u1, y0, y1):
             self.add(layer, at(u0), at(u1), y0, y1)
 
+        # diffusion and its contacts
         rect("diff", 0, diff_end, 0, finger)
         count = max(1, int((finger - 0.29) / 0.34 + 1e-6) + 1)
         bottom = snap((finger - 0.17 - (count - 1) * 0.34) / 2)
@@ -237,6 +255,7 @@ class Row:
             else:
                 self.pads.append((at(u), bottom + 0.085, net))
 
+        # gate fingers and their contact
         neck = long_gate and fingers == 1
         for k in range(fingers):
             u = first + k * step
@@ -264,30 +283,15 @@ class Row:
     def memory(self, x, name, mirror):
         """A memory transistor with dummy gates at both ends, inside its own guard ring."""
         ring = x + 0.2
-        left = ring + 0.41 + 0.4
-        end = self.device(left + DUMMY_L + 0.3, name, mirror)
-        right = end + 0.3
+        left = ring + 0.81
+        right = self.device(left + DUMMY_L + 0.3, name, mirror) + 0.3
         for dummy in (left, right):
             self.add("poly", dummy, dummy + DUMMY_L, -0.13, self.head + 0.165)
-            self.contact_head(dummy + DUMMY_L / 2)
+            self.contact_head(dummy + DUMMY_L / 2, self.head)
             self.to_rail(dummy + DUMMY_L / 2, self.head)
-        outer = right + DUMMY_L + 0.4 + 0.41
+        outer = right + DUMMY_L + 0.81
         self.guards.append((ring, outer))
-        return outer + 0.6
-
-    def guard(self, cell, ring, outer, frame):
-        bottom, top = -0.86, self.wmax + 0.9
-        for x0, x1, y0, y1 in ((ring, outer, bottom, bottom + 0.41),
-                               (ring, ring + 0.41, bottom, top),
-                               (outer - 0.41, outer, bottom, top)):
-            frame("tap", x0, x1, y0, y1)
-            frame("li", x0, x1, y0, y1)
-            if x1 - x0 > y1 - y0:
-                for i in range(int((x1 - x0 - 1.23) / 0.34) + 1):
-                    frame("licon", x0 + 0.53 + i * 0.34, x0 + 0.7 + i * 0.34, y0 + 0.12, y0 + 0.29)
-            else:
-                for i in range(int((self.wmax + 0.4 - y0 - 0.29) / 0.34) + 1):
-                    frame("licon", x0 + 0.12, x0 + 0.29, y0 + 0.12 + i * 0.34, y0 + 0.29 + i * 0.34)
+        return outer
 
     def emit(self, cell, origin, sign, width):
         def frame(layer, x0, x1, y0, y1):
@@ -295,32 +299,44 @@ class Row:
 
         for shape in self.shapes:
             frame(*shape)
-        for ring, outer in self.guards:
-            self.guard(cell, ring, outer, frame)
         for level in {y for _, y in self.heads}:
             spans = [(x - 0.185, x + 0.185) for x, y in self.heads if y == level]
             for start, end in merge_spans(spans, 0.3):
                 frame("npc", start, end, level - 0.185, level + 0.185)
+        for start, end in merge_spans(self.lvt, 0.4):
+            frame("lvtn", start, end, -0.3, self.wmax + 0.3)
 
-        # storage straps on metal 2 along the gate contacts, away from the channel
+        # storage straps along the gate contacts, away from the channel
         for xs in self.local.values():
             for x in xs:
                 frame("mcon", x - 0.085, x + 0.085, self.head - 0.085, self.head + 0.085)
                 frame("met1", x - 0.13, x + 0.13, self.head - 0.17, self.head + 0.17)
                 frame("via1", x - 0.075, x + 0.075, self.head - 0.075, self.head + 0.075)
             frame("met2", min(xs) - 0.2, max(xs) + 0.2, self.head - 0.15, self.head + 0.15)
-        for start, end in merge_spans([(a, b) for a, b in self.lvt], 0.4):
-            frame("lvtn", start, end, -0.3, self.wmax + 0.3)
 
-        # implants, well and rail
+        # guard rings, their bottom bars on the channel side
+        bottom, top = -0.86, self.wmax + 0.9
+        for ring, outer in self.guards:
+            for x0, x1, y0, y1 in ((ring, outer, bottom, bottom + 0.41),
+                                   (ring, ring + 0.41, bottom, top),
+                                   (outer - 0.41, outer, bottom, top)):
+                frame("tap", x0, x1, y0, y1)
+                frame("li", x0, x1, y0, y1)
+                if x1 - x0 > y1 - y0:
+                    for i in range(int((x1 - x0 - 1.23) / 0.34) + 1):
+                        frame("licon", x0 + 0.53 + i * 0.34, x0 + 0.7 + i * 0.34, y0 + 0.12, y0 + 0.29)
+                else:
+                    for i in range(int((self.wmax + 0.4 - y0 - 0.29) / 0.34) + 1):
+                        frame("licon", x0 + 0.12, x0 + 0.29, y0 + 0.12 + i * 0.34, y0 + 0.29 + i * 0.34)
+
+        # implants and well; the rings cut the device implant
         device_implant, tap_implant = ("nsdm", "psdm") if self.kind == "n" else ("psdm", "nsdm")
         strip = gdstk.rectangle((0, -0.325), (width, self.wmax + 0.605))
         rings = [gdstk.rectangle((ring - 0.125, -0.985), (outer + 0.125, self.wmax + 0.7))
                  for ring, outer in self.guards]
         cores = [gdstk.rectangle((ring + 0.535, -0.325), (outer - 0.535, self.wmax + 0.605))
                  for ring, outer in self.guards]
-        implant = gdstk.boolean(gdstk.boolean(strip, rings, "not"), cores, "or")
-        for polygon in implant:
+        for polygon in gdstk.boolean(gdstk.boolean(strip, rings, "not"), cores, "or"):
             points = [(x, origin + sign * y) for x, y in polygon.points]
             cell.add(gdstk.Polygon(points, *LAYERS[device_implant]))
         for ring, outer in self.guards:
@@ -329,7 +345,6 @@ class Row:
             frame(tap_implant, outer - 0.535, outer + 0.125, -0.985, self.wmax + 0.605)
         if self.kind == "p":
             frame("nwell", 0, width, -0.3, self.wmax + 1.32)
-        return frame
 
 
 def rail(cell, y, width, kind):
@@ -344,7 +359,7 @@ def rail(cell, y, width, kind):
 
 
 def stub(cell, layer, x, y_pad, y_track):
-    """Vertical wire from a pad to its track, with the vias at both ends."""
+    """A vertical wire from a pad to its track, with the vias at both ends."""
     sign = 1 if y_pad > y_track else -1
     square(cell, "mcon", x, y_pad, 0.17)
     if layer == "met1":
@@ -360,7 +375,7 @@ def stub(cell, layer, x, y_pad, y_track):
 
 
 def strap(cell, x, y0, y1, rails=False):
-    """Metal 3 between two tracks, or between two met1 rails."""
+    """Metal 3 between tracks of the two channels, or between two met1 rails."""
     for y in (y0, y1):
         square(cell, "via2", x, y, 0.2)
         if rails:
@@ -370,19 +385,21 @@ def strap(cell, x, y0, y1, rails=False):
 
 
 def free_column(want, taken, blocked, low, high):
+    """The metal 3 column nearest to want that clears the PMOS stubs and the storage straps."""
     for offset in (0.05 * k for k in range(4000)):
         for x in (want + offset, want - offset):
             if (low <= x <= high and all(abs(x - t) >= 0.66 for t in taken)
                     and not any(a - 0.6 < x < b + 0.6 for a, b in blocked)):
                 return snap(x)
-    raise ValueError("no free column")
+    raise ValueError("no free column for a strap")
 
 
-def assign_tracks(spans, order, fixed):
-    tracks = {}
-    used = {}
-    nets = sorted(spans, key=lambda n: (order.index(n) if n in order else len(order), spans[n][0]))
-    for net in nets:
+def assign_tracks(spans, fixed):
+    """Left-edge packing: each net takes the first track where its span fits."""
+    tracks, used = {}, {}
+    order = sorted(spans, key=lambda n: (TRACK_ORDER.index(n) if n in TRACK_ORDER else len(TRACK_ORDER),
+                                         spans[n][0]))
+    for net in order:
         if net in fixed:
             continue
         start, end = spans[net]
@@ -391,71 +408,69 @@ def assign_tracks(spans, order, fixed):
             index += 1
         used.setdefault(index, []).append((start, end))
         tracks[net] = index
-    return tracks, (max(tracks.values()) + 1 if tracks else 0)
+    return tracks, len(used)
 
 
-def build(name, table, row_names, frame=None):
-    """Draws one slice of the core. frame, from the register, fixes rows, tracks and width."""
-    rows = {key: Row("p" if key[0] == "p" else "n", row_names[key], table,
-                     frame and frame["rows"][key].wmax) for key in row_names}
+def build(name, row_names, register=None):
+    """One slice of the core. The bus end takes its rows, channels and bias tracks
+    from the register, so that rails and tracks run on across the core."""
+    rows = {key: Row("p" if key[0] == "p" else "n", row_names[key],
+                     register and register["rows"][key].wmax) for key in row_names}
     width = snap(max(row.width for row in rows.values()))
-    channel = {"pdig": "A", "ndig": "A", "nana": "B", "pana": "B"}
 
-    # nets of each channel, and the ones that cross between them
+    # nets of each channel; those in both cross on metal 3
     pads = {"A": {}, "B": {}}
     for key, row in rows.items():
-        for x, y, net in row.pads:
-            pads[channel[key]].setdefault(net, []).append((key, x, y))
-    crossing = sorted(set(pads["A"]) & set(pads["B"]))
+        for x, _, net in row.pads:
+            pads[CHANNEL[key]].setdefault(net, []).append(x)
     taken = [x for key in ("pdig", "pana") for x, _, _ in rows[key].pads]
     blocked = [(min(xs), max(xs)) for xs in rows["nana"].local.values()]
     vdd_strap = None
-    if frame is None:
+    if register is None:
         vdd_strap = free_column(width - 2, taken, blocked, MARGIN, width - MARGIN)
         taken.append(vdd_strap)
     columns = {}
-    for net in crossing:
-        want = sum(x for _, x, _ in pads["B"][net]) / len(pads["B"][net])
-        columns[net] = free_column(want, taken, blocked, MARGIN, width - MARGIN)
+    for net in sorted(set(pads["A"]) & set(pads["B"])):
+        columns[net] = free_column(sum(pads["B"][net]) / len(pads["B"][net]), taken, blocked,
+                                   MARGIN, width - MARGIN)
         taken.append(columns[net])
 
-    # tracks, left-edge packed between the fixed ones
+    # tracks, packed between the fixed ones
     tracks, count, used = {}, {}, {}
     for side in "AB":
         spans = {}
-        for net, where in pads[side].items():
-            xs = [x for _, x, _ in where] + ([columns[net]] if net in columns else [])
+        for net, xs in pads[side].items():
+            xs = xs + ([columns[net]] if net in columns else [])
             spans[net] = (min(xs) - 0.25, max(max(xs) + 0.25, min(xs) + 0.7))
         above, below = BIAS[side]
         fixed = [net for net in above + below if net]
-        local, used[side] = assign_tracks(spans, TRACK_ORDER, fixed)
-        if frame:
-            assert used[side] <= frame["used"][side], f"{name}: channel {side} is full"
-            count[side] = frame["count"][side]
+        local, used[side] = assign_tracks(spans, fixed)
+        if register:
+            assert used[side] <= register["used"][side], f"{name}: channel {side} is full"
+            count[side] = register["count"][side]
         else:
             count[side] = len(above) + used[side] + len(below)
-        first_below = count[side] - len(below)
         tracks[side] = {net: len(above) + index for net, index in local.items()}
         tracks[side].update({net: index for index, net in enumerate(above) if net in spans})
-        tracks[side].update({net: first_below + index for index, net in enumerate(below) if net in spans})
+        tracks[side].update({net: count[side] - len(below) + index
+                             for index, net in enumerate(below) if net in spans})
         for net in fixed:
             spans[net] = (0, width)
         tracks[side] = {net: (index, spans[net]) for net, index in tracks[side].items()}
 
-    # vertical positions, from the bottom rail up
+    # rows, rails and channels from the bottom up
     wmax = {key: row.wmax for key, row in rows.items()}
-    top_b = wmax["pana"] + 0.935 + 0.9 + (count["B"] - 1) * TRACK_PITCH
     origin = {"pana": wmax["pana"] + 0.935}
-    origin["nana"] = top_b
+    origin["nana"] = origin["pana"] + 0.9 + (count["B"] - 1) * TRACK_PITCH
     vss_rail = origin["nana"] + wmax["nana"] + 0.935
     origin["ndig"] = vss_rail + wmax["ndig"] + 0.935
     origin["pdig"] = origin["ndig"] + 0.9 + (count["A"] - 1) * TRACK_PITCH
     vdd_rail = origin["pdig"] + wmax["pdig"] + 0.935
     sign = {"pdig": 1, "ndig": -1, "nana": 1, "pana": -1}
 
-    def track_y(side, index):
+    def track_y(side, net):
         top = origin["pdig"] if side == "A" else origin["nana"]
-        return top - 0.45 - index * TRACK_PITCH
+        return top - 0.45 - tracks[side][net][0] * TRACK_PITCH
 
     cell = gdstk.Cell(name)
     for key, row in rows.items():
@@ -464,53 +479,51 @@ def build(name, table, row_names, frame=None):
     rail(cell, vss_rail, width, "n")
     rail(cell, vdd_rail, width, "p")
     for side in "AB":
-        for net, (index, (start, end)) in tracks[side].items():
-            y = track_y(side, index)
+        for net, (_, (start, end)) in tracks[side].items():
+            y = track_y(side, net)
             box(cell, "met2", max(start, 0), min(end, width), y - 0.15, y + 0.15)
     for key, row in rows.items():
-        side = channel[key]
         for x, y, net in row.pads:
-            stub(cell, row.stub, x, origin[key] + sign[key] * y, track_y(side, tracks[side][net][0]))
+            stub(cell, row.stub, x, origin[key] + sign[key] * y, track_y(CHANNEL[key], net))
     for net, x in columns.items():
-        strap(cell, x, track_y("A", tracks["A"][net][0]), track_y("B", tracks["B"][net][0]))
+        strap(cell, x, track_y("A", net), track_y("B", net))
     if vdd_strap:
         strap(cell, vdd_strap, 0, vdd_rail, rails=True)
 
-    labels = {net: (sum(tracks[side][net][1]) / 2, track_y(side, tracks[side][net][0]))
+    labels = {net: (sum(tracks[side][net][1]) / 2, track_y(side, net))
               for side in "AB" for net in tracks[side]}
     labels.update(vdd=(width / 2, vdd_rail), vss=(width / 2, vss_rail))
-    return cell, {"rows": rows, "count": count, "used": used,
-                  "width": width, "labels": labels, "height": vdd_rail + 0.5}
+    return cell, {"rows": rows, "count": count, "used": used, "width": width, "labels": labels}
 
 
 def draw():
-    register, frame = build("s2i_register", REGISTER, REGISTER_ROWS)
-    bus_end, end_frame = build("copy_bus_end", BUS_END, BUS_END_ROWS, frame)
+    register, slice_ = build("s2i_register", REGISTER_ROWS)
+    bus_end, end = build("copy_bus_end", BUS_END_ROWS, slice_)
     core = gdstk.Cell("core")
-    pitch = frame["width"]
+    pitch = slice_["width"]
     for k in range(4):
         core.add(gdstk.Reference(register, (k * pitch, 0)))
     core.add(gdstk.Reference(bus_end, (4 * pitch, 0)))
 
-    # port labels, on the metal they name
+    # ports, labelled on the metal that they name
     def label(text, x, y, layer="met2"):
-        core.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABELS[layer][0],
-                             texttype=LABELS[layer][1]))
+        core.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABELS[layer][0], texttype=LABELS[layer][1]))
 
     for k in range(4):
         for port in PORTS:
-            x, y = frame["labels"][port]
+            x, y = slice_["labels"][port]
             label(f"{port}{k}", k * pitch + x, y)
     for net in ("vbp", "vcasp", "vcasn", "vref"):
-        label(net, 1.0, frame["labels"][net][1])
+        label(net, 1.0, slice_["labels"][net][1])
     for net in ("ld", "rd", "xin", "xrd"):
-        x, y = end_frame["labels"][net]
+        x, y = end["labels"][net]
         label(net, 4 * pitch + x, y)
     for net in ("vdd", "vss"):
-        label(net, 1.0, frame["labels"][net][1], "met1")
+        label(net, 1.0, slice_["labels"][net][1], "met1")
     return core, register, bus_end
 
 
+# runs in $PYTHON_EXE, which has KLayout's module
 PLOT = """
 import sys
 import klayout.lay as lay
@@ -519,14 +532,14 @@ view.load_layout(sys.argv[1])
 view.load_layer_props(sys.argv[3])
 view.max_hier()
 view.zoom_fit()
-view.save_image(sys.argv[2], 1600, 320)
+view.save_image(sys.argv[2], 1600, 260)
 """
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/gds/core.gds")
-    parser.add_argument("--png", help="also render the layout to this PNG")
+    parser.add_argument("--png", help="also render the layout into this PNG")
     args = parser.parse_args()
 
     library = gdstk.Library("basalt_core", unit=1e-6, precision=1e-9)
@@ -535,8 +548,8 @@ def main():
     library.write_gds(args.out)
     if args.png:
         layers = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), "-c", PLOT, args.out, args.png,
-                        str(layers)], check=True)
+        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), "-c", PLOT, args.out, args.png, str(layers)],
+                       check=True)
 
 
 if __name__ == "__main__":
