@@ -95,12 +95,14 @@ NETS = {
     "xsr": "xrd rdd bus", "xdra": "rdb rd vss", "xdrb": "rdb rd vdd", "xdrc": "rdd rdb vss", "xdrd": "rdd rdb vdd",
 }
 
-# Rows from top to bottom, devices from left to right; "~" mirrors a device and
-# "-" leaves a gap. Channel A runs between the two digital rows and channel B
-# between the two analog ones.
+# Rows from top to bottom, devices from left to right; "~" mirrors a device,
+# "-" leaves a gap and "@19" moves on to x = 19 um. Channel A runs between the
+# two digital rows and channel B between the two analog ones. The phase drivers
+# sit over the two storage groups, which leaves the middle of the slice, between
+# them, to the metal 3 crossings.
 REGISTER_ROWS = {
-    "pdig": "xen2 xen4 xcgp xcn2 xsf2 xsf4 xsr2 xsr4 xsc2 xsc4 xdb xdd",
-    "ndig": "xen1 xen3 xcgd xcn1 xsf1 xsf3 xsr1 xsr3 xsc1 xsc3 xda xdc - xcgn",
+    "pdig": "xcgp xen2 xen4 xcn2 @19 xsr2 xsr4 xsf2 xsf4 @38.3 xdb xdd xsc2 xsc4",
+    "ndig": "xcgn - xcgd xen1 xen3 xcn1 @19 xsr1 xsr3 xsf1 xsf3 @38.3 xda xdc xsc1 xsc3",
     "nana": "xmf xdsr xssr xdsf xssf xmfc xs xmcc ~xssc xdsc ~xmc",
     "pana": "xkp xkc xmp xmpc",
 }
@@ -121,11 +123,20 @@ SWITCH_GAP = 0.35
 DUMMY_L = 0.5
 
 # Bias lines and the bus span the slice, on fixed tracks above and below the
-# others. The bias lines keep the switched lines away from the storage gates,
-# and empty tracks (None) keep the bus off vbp and vcasp, because a kick on
-# them moves every register's source current.
-BIAS = {"A": ([], [None, "vcasn"]), "B": (["vref", "vcasp", "vbp"], [None, None, "bus"])}
-TRACK_ORDER = ["x", "df", "dc", "px", "cancel", "ncg"]
+# others. vbp and vcasp run beside the PMOS row that uses them, behind vref, the
+# bus and empty tracks (None), because a kick on them moves every register's
+# source current.
+BIAS = {"A": ([], [None, None, "ncg", "vcasn"]),
+        "B": (["ncg", None], [None, None, "bus", None, "vref", "vcasp", "vbp"])}
+GLOBAL = {"vcasn", "vref", "vcasp", "vbp", "bus"}
+
+# The cascode gates take a kick from any switched line near them, and the
+# cascodes pass it to X while the fine gate samples. With 2.5 fF from sfd to
+# ncg the gain error at slow_cold was 0.39 %. ncg keeps to tracks beside vcasn
+# and empty ones, its drivers sit among the en drivers, and its metal 3 crossing
+# runs between two vss straps, 2 um from the other crossings.
+QUIET = {"ncg"}
+TRACK_ORDER = ["x", "df", "dc", "px", "cancel"]
 PORTS = ["en", "sc", "sf", "sr", "b"]
 
 LAYERS = {
@@ -175,7 +186,7 @@ class Row:
         self.stub = "met3" if kind == "p" else "met1"
         self.pitch = 0.66 if kind == "p" else 0.46
         self.items = names.split()
-        sizes = [SIZES[name.lstrip("~")] for name in self.items if name != "-"]
+        sizes = [SIZES[name.lstrip("~")] for name in self.items if name[0] not in "-@"]
         self.wmax = wmax or max([snap(w / fingers) for _, w, _, fingers in sizes], default=0.84)
         self.head = self.wmax + 0.33
         self.rail = self.wmax + 0.935
@@ -185,6 +196,8 @@ class Row:
         for name in self.items:
             if name == "-":
                 x += 0.6
+            elif name.startswith("@"):
+                x = max(x, float(name[1:]))
             elif name.lstrip("~") in MEMORY:
                 x = self.memory(x, name.lstrip("~"), name.startswith("~")) + 0.6
             else:
@@ -384,12 +397,16 @@ def strap(cell, x, y0, y1, rails=False):
     box(cell, "met3", x - 0.165, x + 0.165, min(y0, y1) - 0.165, max(y0, y1) + 0.165)
 
 
-def free_column(want, taken, blocked, low, high):
-    """The metal 3 column nearest to want that clears the PMOS stubs and the storage straps."""
+def free_column(want, taken, blocked, rings, low, high):
+    """The metal 3 column nearest to want that clears the PMOS stubs, the storage
+    straps and the memory transistors, reached without a track under a memory
+    transistor that want is not already under."""
+    rings = [(a, b) for a, b in rings if not a <= want <= b]
     for offset in (0.05 * k for k in range(4000)):
         for x in (want + offset, want - offset):
             if (low <= x <= high and all(abs(x - t) >= 0.66 for t in taken)
-                    and not any(a - 0.6 < x < b + 0.6 for a, b in blocked)):
+                    and not any(a - 0.6 < x < b + 0.6 for a, b in blocked + rings)
+                    and not any(max(a, min(x, want)) < min(b, max(x, want)) for a, b in rings)):
                 return snap(x)
     raise ValueError("no free column for a strap")
 
@@ -425,15 +442,17 @@ def build(name, row_names, register=None):
             pads[CHANNEL[key]].setdefault(net, []).append(x)
     taken = [x for key in ("pdig", "pana") for x, _, _ in rows[key].pads]
     blocked = [(min(xs), max(xs)) for xs in rows["nana"].local.values()]
-    vdd_strap = None
-    if register is None:
-        vdd_strap = free_column(width - 2, taken, blocked, MARGIN, width - MARGIN)
-        taken.append(vdd_strap)
+    rings = rows["nana"].guards
     columns = {}
-    for net in sorted(set(pads["A"]) & set(pads["B"])):
-        columns[net] = free_column(sum(pads["B"][net]) / len(pads["B"][net]), taken, blocked,
+    for net in sorted(set(pads["A"]) & set(pads["B"]), key=lambda net: (net not in QUIET, net)):
+        columns[net] = free_column(sum(pads["B"][net]) / len(pads["B"][net]), taken, blocked, rings,
                                    MARGIN, width - MARGIN)
         taken.append(columns[net])
+        if net in QUIET:
+            blocked.append((columns[net] - 1.4, columns[net] + 1.4))
+    vdd_strap = None
+    if register is None:
+        vdd_strap = free_column(width / 2, taken, blocked, [], MARGIN, width - MARGIN)
 
     # tracks, packed between the fixed ones
     tracks, count, used = {}, {}, {}
@@ -454,7 +473,7 @@ def build(name, row_names, register=None):
         tracks[side].update({net: index for index, net in enumerate(above) if net in spans})
         tracks[side].update({net: count[side] - len(below) + index
                              for index, net in enumerate(below) if net in spans})
-        for net in fixed:
+        for net in set(fixed) & GLOBAL:
             spans[net] = (0, width)
         tracks[side] = {net: (index, spans[net]) for net, index in tracks[side].items()}
 
@@ -487,6 +506,12 @@ def build(name, row_names, register=None):
             stub(cell, row.stub, x, origin[key] + sign[key] * y, track_y(CHANNEL[key], net))
     for net, x in columns.items():
         strap(cell, x, track_y("A", net), track_y("B", net))
+        if net in QUIET:
+            for side in (-0.66, 0.66):
+                box(cell, "met3", x + side - 0.165, x + side + 0.165, track_y("B", net), track_y("A", net))
+                square(cell, "via1", x + side, vss_rail, 0.15)
+                box(cell, "met2", x + side - 0.14, x + side + 0.14, vss_rail - 0.185, vss_rail + 0.185)
+                square(cell, "via2", x + side, vss_rail, 0.2)
     if vdd_strap:
         strap(cell, vdd_strap, 0, vdd_rail, rails=True)
 
