@@ -105,3 +105,33 @@ typical from 0.257 to 0.183 % FS rms, but the gain error at fast_hot rose from
 missed. Lower gm at X (Mc at a lower gm/ID, degenerated sources) is the next
 step, now that the kick-cancelling capacitors have taken the offset out of
 the way.
+
+Coupling in the first drawing of the core
+-----------------------------------------
+The first drawing of the core passed DRC and LVS but gave a gain error of
+2.0 % per iteration at typical on the extracted core, against 0.10 % on the
+schematic (`signoff sim signoff/core.toml gain`, with and without
+`--schematic`). Every net then ran on shared metal 2 tracks, so X lay beside
+the coarse and fine gates, with about 0.4 fF from X to gc and 0.6 fF from X to
+gf in each register. The coupling acts as output conductance of the held
+register, which the S2I step does not cancel. The same deck on the extracted
+netlist with the X-to-gate capacitors taken out gave 0.08 %, and in a later
+drawing 0.034 fF from X to gc still cost 0.09 %.
+Magic counts fringe out to 8 um, so distance alone helps little.
+
+The storage nets now stay in their row on metal 2 straps along the gate
+contacts. The gate switches have a 0.35 um gap on each side of the gate, local
+interconnect at vss over it, and their gate contacts under the storage side.
+X to gc is now 0.005 fF. Two more couplings then showed up at other corners.
+With 2.5 fF from sfd to the cascode gates (ncg) the error at slow_cold was
+0.39 %, and X ran 2 fF from vbp, whose kicks move every source current. ncg
+now has its own tracks beside vcasn, between two vss straps where it crosses
+the rows, and vbp and vcasp run beside the PMOS row behind vref and empty
+tracks.
+
+The whole run of signoff/core.toml then gave 0.07, 0.08, 0.15, 0.17 and
+0.002 % at typical, slow_cold, fast_hot, sf_cold and fs_cold on the extracted
+core, against 0.10, 0.07, 0.05, 0.09 and 0.11 % on the schematic without wire
+loads. No single net accounts for what is left. At sf_cold, taking the wiring
+capacitance of any one net out of the extracted netlist lowers the error by
+0.1 % at most (cancel, sfd, scd and srb come nearest to that).
