@@ -6,9 +6,9 @@ COSIM = build/cosim/bank_cosim.vvp
 RTL = rtl/bank_cosim.sv rtl/bench_program.sv rtl/ctrl_phase.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl gmid test signoff check bench crossed clean
+.PHONY: all rtl gmid layout layout-plot test signoff check bench crossed clean
 
-all: rtl gmid
+all: rtl gmid layout
 
 rtl: $(COSIM)
 
@@ -21,11 +21,19 @@ gmid:
 	$(PYTHON) -m basalt.gmid sweep --out build/gmid
 	$(PYTHON) -m basalt.gmid plot --tables build/gmid --out doc/plots/gmid.png
 
+# core layout into build/gds/core.gds; layout-plot also remakes the committed
+# doc/plots/core_layout.png
+layout:
+	$(PYTHON) layout/core_layout.py --out build/gds/core.gds
+
+layout-plot:
+	$(PYTHON) layout/core_layout.py --out build/gds/core.gds --png doc/plots/core_layout.png
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff
