@@ -99,7 +99,7 @@ let tmp = $gm_f * $tau_f
 set c_fine = $&tmp
 
 * loop term
-noise v(xbank.xcore.xreg1.gf) itest_x dec 20 1 100g
+noise v(xbank.xcore.xreg1.gf) itest_x dec 20 1 100g 1
 setplot previous
 let n = length(frequency)
 let weight = 1 - cos(2 * pi * frequency * 400n)
@@ -108,6 +108,77 @@ let df = frequency[1,n-1] - frequency[0,n-2]
 let mid = (density[1,n-1] + density[0,n-2]) / 2
 let tmp = $gm_f * sqrt(mean(df * mid) * (n - 1))
 set sigma_loop = $&tmp
+
+* largest contributors to the loop term, each integrated as above
+* The lists hold the devices at X and in the bias path. listed_pct is their
+* sum in power, which shows how much of the loop term the lists cover.
+set mosfets = ( xcore.xreg0.xmc.msky130_fd_pr__nfet_01v8_lvt xcore.xreg1.xmc.msky130_fd_pr__nfet_01v8_lvt )
+set mosfets = ( $mosfets xcore.xreg0.xmf.msky130_fd_pr__nfet_01v8_lvt xcore.xreg1.xmf.msky130_fd_pr__nfet_01v8_lvt )
+set mosfets = ( $mosfets xcore.xreg0.xmp.msky130_fd_pr__pfet_01v8_lvt xcore.xreg1.xmp.msky130_fd_pr__pfet_01v8_lvt )
+set mosfets = ( $mosfets xcore.xreg0.xmpc.msky130_fd_pr__pfet_01v8_lvt xcore.xreg1.xmpc.msky130_fd_pr__pfet_01v8_lvt )
+set mosfets = ( $mosfets xcore.xreg0.xmcc.msky130_fd_pr__nfet_01v8 xcore.xreg1.xmcc.msky130_fd_pr__nfet_01v8 )
+set mosfets = ( $mosfets xcore.xreg0.xmfc.msky130_fd_pr__nfet_01v8 xcore.xreg1.xmfc.msky130_fd_pr__nfet_01v8 )
+set mosfets = ( $mosfets xcore.xreg0.xcgm.msky130_fd_pr__nfet_01v8_lvt xcore.xreg1.xcgm.msky130_fd_pr__nfet_01v8_lvt )
+set mosfets = ( $mosfets xcore.xreg1.xssf.msky130_fd_pr__nfet_01v8_lvt xcore.xbus.xs0.msky130_fd_pr__nfet_01v8_lvt )
+set mosfets = ( $mosfets xcore.xbus.xs1.msky130_fd_pr__nfet_01v8_lvt xbias.xmn0.msky130_fd_pr__nfet_01v8 )
+set mosfets = ( $mosfets xbias.xmn1.msky130_fd_pr__nfet_01v8 xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt )
+set mosfets = ( $mosfets xbias.xmp0c.msky130_fd_pr__pfet_01v8_lvt xbias.xmf.msky130_fd_pr__nfet_01v8_lvt )
+set resistors = ( xcore.xreg0.xrc xcore.xreg1.xrc xcore.xreg0.xrf xcore.xreg1.xrf xbias.xrn0 xbias.xrn1 xbias.xrf )
+
+let shares = vector(40) * 0
+let count = 0
+foreach device $mosfets
+  let density = onoise.m.xbank.$device^2 * weight
+  let mid = (density[1,n-1] + density[0,n-2]) / 2
+  let shares[count] = $gm_f * sqrt(mean(df * mid) * (n - 1)) / 1.7u * 100
+  let count = count + 1
+end
+foreach device $resistors
+  let density = (onoise_r.xbank.{$device}.rbody^2 + onoise_r.xbank.{$device}.rhead^2) * weight
+  let mid = (density[1,n-1] + density[0,n-2]) / 2
+  let shares[count] = $gm_f * sqrt(mean(df * mid) * (n - 1)) / 1.7u * 100
+  let count = count + 1
+end
+let tmp = sqrt(mean(shares^2) * length(shares))
+set listed_val = $&tmp
+
+* rank: take the largest three, and find their names by their position
+let work = shares
+let picked = vector(3) * 0
+let value = vector(3) * 0
+let rank = 0
+while rank < 3
+  let value[rank] = vecmax(work)
+  let index = 0
+  while index < count
+    if work[index] = value[rank]
+      let picked[rank] = index
+      let work[index] = -1
+      let index = count
+    end
+    let index = index + 1
+  end
+  let rank = rank + 1
+end
+let tmp = value[0]
+set top1_val = $&tmp
+let tmp = value[1]
+set top2_val = $&tmp
+let tmp = value[2]
+set top3_val = $&tmp
+let position = 0
+foreach device $mosfets $resistors
+  if position = picked[0]
+    set top1 = $device
+  end
+  if position = picked[1]
+    set top2 = $device
+  end
+  if position = picked[2]
+    set top3 = $device
+  end
+  let position = position + 1
+end
 
 * kT/C term
 let tmp = $gm_f * sqrt(1.380649e-23 * $kelvin / $c_fine)
@@ -142,5 +213,12 @@ echo "gm_f_us = $&gm_f_us"
 echo "gm_p_us = $&gm_p_us"
 echo "tau_f_ns = $&tau_f_ns"
 echo "c_fine_ff = $&c_fine_ff"
+echo "top1_pct = $top1_val"
+echo "top1 device: $top1"
+echo "top2_pct = $top2_val"
+echo "top2 device: $top2"
+echo "top3_pct = $top3_val"
+echo "top3 device: $top3"
+echo "listed_pct = $listed_val"
 .endc
 .end

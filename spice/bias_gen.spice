@@ -3,12 +3,21 @@
 .subckt bias_gen iref vbp vcasp vcasn vref vbr vdd vss
 
 * reference diode, the bench sources iref into it
-xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* Each mirror carries 164 kohm in its source. The channel noise of xmn0 and
+* xmn1 reaches every register source through vbp, and degeneration cuts it to
+* about a third, at the cost of 0.18 V more on iref.
+xmn0 iref iref s0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrn0 s0 vss vss sky130_fd_pr__res_high_po w=0.35 l=164
 
 * NMOS mirrors, long L and uncascoded so no loop runs through vcasn
-xmn1 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmn2 vcasp iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=10 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmn3 vbr iref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmn1 vbp iref s1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrn1 s1 vss vss sky130_fd_pr__res_high_po w=0.35 l=164
+* less than twice the resistor, because xmn2 runs near triode at the
+* slow-PMOS cold corners and vcasp must not rise there
+xmn2 vcasp iref s2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=10 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrn2 s2 vss vss sky130_fd_pr__res_high_po w=0.35 l=240
+xmn3 vbr iref s3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=5 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrn3 s3 vss vss sky130_fd_pr__res_high_po w=0.35 l=164
 
 * vbp master at 1 uA, the register source (W/L = 0.2, 2.5 uA) at 0.4 times W/L
 xmp0 p0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=15 ad=0.35 as=0.35 pd=2.98 ps=2.98
@@ -27,13 +36,16 @@ xmpr pr vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=15 ad=0.35 as=0.35 pd=2.
 xmprc vbr vcasp pr vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 xcbr vbr vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* vref: replica of Mf and its cascode at J_f = 0.3 uA
-* two L = 20 devices in series, W/L near 0.028 for 0.3 uA
-xmpf pf1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=20 ad=0.32 as=0.32 pd=2.78 ps=2.78
-xmpf2 pf vbp pf1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=20 ad=0.32 as=0.32 pd=2.78 ps=2.78
-xmpfc vref vcasp pf vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-xmfc vref vcasn df vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xmf df vref vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* vref: four times Mf with its resistor and cascode, at 4 J_f = 1.2 uA
+* The fourfold current makes vref recover from the first fine-gate resets after
+* power-up in about 1 us rather than 4 us, at the same level.
+* two L = 20 devices in series, W/L near 0.11 for 1.2 uA
+xmpf pf1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=20 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xmpf2 pf vbp pf1 vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=20 ad=1.28 as=1.28 pd=9.38 ps=9.38
+xmpfc vref vcasp pf vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1.5 ad=1.39 as=1.39 pd=10.2 ps=10.2
+xmfc vref vcasn df vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
+xmf df vref sf_deg vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrf sf_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=42
 * 4 pF, so resetting a fine gate onto vref moves it by a few mV only
 xcref1 vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcref2 vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32

@@ -34,16 +34,20 @@ xmp px vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=6 ad=0.35 as=0.35 pd=2.98
 xmpc x vcasp px vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * coarse memory Mc, 0.5 to 3.9 uA
-* W/L = 0.5 puts gm/ID near 10 at J_c and X under 0.76 V at fs_cold full scale
-xmcc x ncg dc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc dc gc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=3 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* 26 kohm of degeneration brings the noise current at J_c, resistor included,
+* to 0.63 of a plain lvt 1.5/3, and the full-scale gate 45 mV lower at fs_cold.
+* The cascode is a regular nfet so that dc sits low enough for it to stay
+* saturated when X falls to 0.38 V (fast_hot, Mc at its lowest current).
+xmcc x ncg dc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc dc gc sc_deg vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xrc sc_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=25
 
 * fine memory Mf, J_f = 0.3 uA
-* same current density as Mc at J_c, so vref sits at the mid-code coarse level;
-* its 30 um2 gate (about 140 fF with X) sets tau_f near 45 ns and dilutes the
-* fine switch charge
-xmfc x ncg df vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xmf df gf vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* a 0.15 scale copy of Mc and its resistor, so vref (its replica in bias_gen)
+* follows the mid-code coarse level at every corner
+xmfc x ncg df vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xmf df gf sf_deg vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=1 ad=0.217 as=0.217 pd=2.08 ps=2.08
+xrf sf_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=167
 
 * gate switches with half-width dummies on the storage side
 * minimum-length lvt: 0.3 V of overdrive at a 0.75 V node at 1.62 V and
@@ -66,6 +70,18 @@ xcn2 cancel enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xkp cancel vbp cancel vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 0.93 of the xmpc gate at the same L, because xmpc runs at a low overdrive in saturation
 xkc cancel vcasp cancel vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1.5 ad=1.62 as=1.62 pd=11.78 ps=11.78
+
+* coarse gate capacitor
+* The degenerated Mc bootstraps most of its own gate capacitance, so 40 fF of
+* MIM keeps the sc charge and the storage-gate leakage at the old error level.
+xcgc gc vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+
+* fine gate capacitor
+* An inverted lvt NMOS sets tau_f to 111 ns at fast_hot and 124 ns at
+* slow_cold. A MIM of the same value spreads tau_f by 1.34:1 over the corners,
+* because its cap corners add to the spread of gm_f, and noise wants the
+* shortest tau_f long while the fine residual wants the longest one short.
+xcgm vss gf vss vss sky130_fd_pr__nfet_01v8_lvt w=6.35 l=6.35 ad=1.84 as=1.84 pd=13.3 ps=13.3
 
 * wire load estimates
 cwx x vss 3f
