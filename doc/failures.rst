@@ -95,13 +95,155 @@ estimate came out low (0.11 to 0.21 % FS rms). The write is now taken with
 nothing else on the bus, Mf carries its 0.3 uA, and the estimate is 0.25 to
 0.27 % FS rms at every corner, with tau_f at 42 to 48 ns.
 
-Noise against fine settling (open)
-----------------------------------
-The loop term dominates the noise estimate. A first attempt added 150 fF of
-MIM on the fine gate, which doubled tau_f to 94 ns and brought the estimate at
-typical from 0.257 to 0.183 % FS rms, but the gain error at fast_hot rose from
-0.077 to 0.166 % per iteration and the copy offset at typical from -0.34 to
--0.37 % FS. The capacitor was taken out again, because the noise row still
-missed. Lower gm at X (Mc at a lower gm/ID, degenerated sources) is the next
-step, now that the kick-cancelling capacitors have taken the offset out of
-the way.
+Random copy noise
+-----------------
+The noise row is an estimate from the noise bench (loop, kT/C and bias terms,
+unchanged since the first circuit). In the first circuit the loop term was
+0.175 to 0.183 % FS per transfer, and at fs_cold 70 % of it came from the
+channel noise of the two coarse transistors (0.104 % FS each), then the PMOS
+sources (0.043 each), Mf (0.040 each) and the bias mirrors xmn0 and xmn1
+through vbp (0.025 each). The loop term goes as the sum of gamma times gm at X
+over tau_f, so there are two levers: less gm (or gamma) at X, and a slower fine
+loop. A slower fine loop leaves more of the fine step, (C_X dX / tau_f)
+e^(-T_f/tau_f) with T_f = 275 ns, and that step is code dependent, so it turns
+into gain error. The phase timing is fixed, so tau_f can only grow as far as
+the gain error allows.
+
+Mc cannot simply run at a lower gm/ID, because its gate at J_c + FS must stay
+under the node ceiling at fs_cold, and with the lvt device that pins W/L and
+leaves gm near 20 uS at J_c whatever the length. A source resistor helps: the
+resistor's noise is 4kT/R against about 1.8 x 4kT gm for the channel, so a
+wider lvt 5/1 over 26 kohm makes 0.63 of the noise power of the plain 1.5/3
+at J_c and puts the full-scale gate 45 mV lower. More degeneration lowers the
+gate at Mc's lowest current too far (attempt 2 below). Mf is now a 0.15 scale
+copy of Mc and its resistor, and the vref replica a copy of Mf, so vref stays at
+the mid-code coarse level at every corner.
+
+The attempts are all on the schematic, with the gain bench's interleaved
+program. Noise and gain error are % per iteration at fs_cold (fs), fast_hot
+(ff), sf_cold (sf) and slow_cold (ss), offsets are % FS per iteration from the
+copy bench at codes 0 and 255 (worst of fast_hot and slow_cold), and the node
+and overdrive columns are the loop bench at fs_cold. Attempt 1 is from the
+first circuit's own notes. The other rows were run with the project's decks in
+ngspice on the corner model sets that signoff uses (design runs, not signoff
+sim), except the last, which is `signoff run signoff/bank.toml` on this tree
+with the offsets taken over all five corners. A dash is a figure that was not
+run.
+
+=======  =======================================  ===============  =======================  ===================  ==================  =============================================
+attempt  change                                   noise fs / ff    gain error ff / sf / ss  offset code 0 / 255  tau_f ff / fs (ns)  fs_cold node (V), overdrive sc / bus / ld (V)
+=======  =======================================  ===============  =======================  ===================  ==================  =============================================
+first    first circuit                            0.254 / 0.266    0.056 / 0.122 / 0.065    -0.033 / +0.065      48 / 43             0.789, 0.105 / 0.084 / 0.052
+1        150 fF MIM on the fine gate              0.183 (typical)  0.166 / - / -            -                    94 (typical)        as the first circuit
+2        Mc lvt 10/1 over 37 kohm, Mf its 0.15    0.151 / 0.178    0.897 / 0.134 / 0.190    -0.047 / -0.787      72 / 80             0.763, 0.120 / 0.103 / 0.080
+         copy, 130 fF MIM on the fine gate
+3        Mc lvt 5/1 over 26 kohm, regular nfet    0.177 / 0.212    0.127 / 0.074 / 0.071    -0.011 / +0.084      60 / 68             0.724, 0.150 / 0.137 / 0.123
+         cascodes, 40 fF MIM on gc, 150 fF on gf
+4        as 3, 290 fF MIM on the fine gate        0.135 / 0.162    0.122 / 0.113 / 0.275    -0.062 / +0.054      106 / 121           0.724, 0.150 / 0.137 / 0.123
+5        as 4, bias mirrors degenerated           0.124 / 0.151    0.178 / 0.141 / 0.317    -0.066 / -0.022      107 / 121           0.722, 0.151 / 0.139 / 0.125
+6        as 5, 225 fF MIM on the fine gate        0.140 / 0.170    0.132 / 0.077 / 0.171    -0.041 / +0.064      85 / 97             0.722, 0.151 / 0.139 / 0.125
+7        as 6, lvt NMOS 5.8/5.8 in place of the   0.136 / 0.161    0.137 / 0.057 / 0.134    -0.028 / +0.089      95 / 103            0.725, 0.149 / 0.136 / 0.122
+         MIM, vref replica at four times J_f
+8        as 7, NMOS 6.35/6.35 (this tree)         0.125 / 0.148    0.172 / 0.081 / 0.196    -0.043 / +0.095      111 / 121           0.725, 0.149 / 0.136 / 0.122
+=======  =======================================  ===============  =======================  ===================  ==================  =============================================
+
+tau_f is from the noise bench. In attempts 4 to 6 the fine gate carries MIM
+only, whose cap corner moves tau_f the same way as gm_f does, so tau_f spread
+1.34:1 from fast_hot (cap low) to slow_cold (cap high). Noise is worst where
+tau_f is shortest and the fine step is worst where it is longest, and no MIM
+size met both: attempt 6 misses noise at fast_hot with the gain error at
+slow_cold already 0.17 %, and attempt 5 misses it by 0.001 % with slow_cold at
+0.32 %. The fine gate now carries an inverted lvt NMOS (6.35/6.35), whose
+capacitance moves by only 5 % between those corners, and tau_f spreads 1.12:1
+(111 to 124 ns). With the bias mirrors degenerated (164 kohm each, attempt 5
+on) the bias term fell from 0.027 to 0.013 % at fast_hot, and xmn0 and xmn1
+with their resistors now add under 0.010 % each to the loop term, against
+0.025 before.
+
+The chosen design (attempt 8) meets the noise row at every corner with little
+margin, 0.148 % at fast_hot, and leaves the gain bench at 0.20 % at slow_cold.
+Attempt 7 is the same circuit with a 5.8/5.8 capacitor: it keeps more gain
+margin and misses noise at fast_hot (0.161 %). The noise bench now prints its
+three largest contributors: at fast_hot they are the two coarse transistors
+(0.043 % each) and the coarse resistor of the destination (0.040 %).
+
+Degenerated Mc at its lowest current
+------------------------------------
+Attempt 2 degenerated Mc harder (lvt 10/1 over 37 kohm). Noise fell to 0.151 %
+at fs_cold, but the gain bench read 0.90 % at fast_hot. At fast_hot Mc's gate
+at its lowest current (0.4 uA) sat at 0.38 V, so during a coarse sample at that
+code X fell to the source level of the lvt cascode (0.36 to 0.41 V), the
+cascode went into triode, and Mc's drain followed X. When X rose to the fine
+level, that drain step coupled into the held coarse gates of both registers on
+the bus (4 mV, 77 nA in the source register), which is no longer an error that
+the fine step cancels.
+The register now uses 26 kohm, and regular nfet cascodes, whose higher
+threshold keeps dc about 0.1 V lower. The bare degenerated gate also takes most
+of its capacitance from the source node, so the sc charge moved the coarse gate
+by 5 mV; 40 fF of MIM on gc brings that back to the old level.
+
+Gain that depends on the program
+--------------------------------
+The gain bench interleaves two register pairs, so each register is held with
+its bias off for two transfers between its own. A probe deck that kept the
+drain currents of every Mc, Mf and PMOS source showed where the per-iteration
+difference between the pair at code 16 and the pair at code 240 came from (the
+gain figure is that difference over 224 codes). In the first circuit at
+sf_cold, the coarse transistor of the register at code 240 lost 1.6 to 1.9 nA
+over each three-transfer hold and the one at code 16 about 0.4 nA, which is
+most of the 0.12 % of gain. The storage gate leaks through the gmin that
+ngspice places across every junction (1e-12 S on three terminals: the sc switch
+and both ends of its dummy), so 2 pA at 0.7 V pulls a 35 fF gate down by about
+70 uV in 1.2 us, and the higher code has both the higher gate and the higher
+gm. With gmin = 1e-15
+in the probe deck the gain figure fell from 0.122 to 0.045 % at sf_cold and from
+0.056 to 0.005 % at fast_hot. The kit's own junction leakage at 0 C is far
+below this, so most of the program dependence was the simulator's, but the
+bench keeps ngspice's default gmin and the circuit has to live with it.
+
+The bias lines were not the cause. Sampled at the end of every fine phase, vbp
+moved by under 0.5 mV over the program, vcasn by 30 uV, and vcasp alternated by
+1.7 mV between the first and second transfer of a pair, which is the same for
+both pairs and drops out of the gain figure. Holding vbp, vcasp, vcasn or vref
+ideal in the probe deck moved the gain figure by 0.02 to 0.03 % and made it
+worse, so the kick-cancelling capacitors are left as they are.
+
+In the new register the coarse gate carries 40 fF of MIM and sits 45 mV lower,
+so the same gmin leak moves Mc by a fraction of what it did; the gmin part of
+the gain figure is now 0.008 % at slow_cold and 0.012 % at fast_hot (probe deck
+with gmin = 1e-15). What remains is the fine step of the slower fine loop and
+the output conductance of a held register between its own fine level and that
+of the register reading it.
+
+Gain figure and integration tolerance
+-------------------------------------
+The storage gates float, so integration error at the switch edges stays on
+them. Run with reltol = 1e-4 in a probe deck, the gain bench reads differently
+from the default 1e-3 that signoff uses (gain error in % per iteration, design
+runs):
+
+========================  ===========  ===========
+design, corner            reltol 1e-3  reltol 1e-4
+========================  ===========  ===========
+first circuit, fast_hot   0.056        0.156
+first circuit, slow_cold  0.065        0.116
+attempt 7, fast_hot       0.137        0.192
+attempt 7, slow_cold      0.134        0.063
+attempt 8, fast_hot       0.172        0.261
+attempt 8, slow_cold      0.196        0.124
+attempt 8, typical        0.158        0.128
+========================  ===========  ===========
+
+So the gain figure carries about 0.1 % of numerical error either way, and at
+fast_hot the accurate figure is the larger one. The bench was not changed.
+
+vref after power-up
+-------------------
+With about 270 fF on each fine gate, the first resets after power-up take
+more charge from vref than before. With the old 0.3 uA replica the gain bench
+showed vref 30 mV low after the first writes at fast_hot, recovering over about
+4 us, and an ideal vref in a probe deck moved the gain figure by 0.01 % at
+fast_hot and 0.03 % at slow_cold. The replica now runs at four times J_f with a
+four times wider copy of Mf and its resistor, which keeps the level and
+recovers about four times faster: in the gain bench vref now dips by 9 mV at
+fast_hot and 14 mV at slow_cold and is back within 2 mV by the first read.

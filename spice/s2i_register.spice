@@ -34,7 +34,7 @@ xmp px vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=6 ad=0.35 as=0.35 pd=2.98
 xmpc x vcasp px vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * coarse memory Mc, 0.5 to 3.9 uA
-* 26 kohm of degeneration brings the noise current at J_c, resistor included,
+* 26 kohm of degeneration brings the noise power at J_c, resistor included,
 * to 0.63 of a plain lvt 1.5/3, and the full-scale gate 45 mV lower at fs_cold.
 * The cascode is a regular nfet so that dc sits low enough for it to stay
 * saturated when X falls to 0.38 V (fast_hot, Mc at its lowest current).
