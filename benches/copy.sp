@@ -4,6 +4,11 @@ copy: frames B and A1..A6 of one register copied six times at one code
 *   offset_pct      = (A6 - A1) / 5
 *   frame_shift_pct = A6 - B
 
+* The storage gates float between their samples, so a per-iteration figure of
+* 0.1 % rests on about 100 uV of gate voltage. At the default reltol of 1e-3
+* the figure moved by 0.1 %; 1e-5 agrees with 1e-6 within 0.005 %.
+.option reltol=1e-5
+
 .param code = 128
 .param trst = 0.2125u
 .param t0 = {trst + 462.5n}

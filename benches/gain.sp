@@ -3,6 +3,11 @@ gain: per-iteration copy gain from frames at R = 1 and R = 6, two codes
 * Signs and the readout gain cancel in the ratio:
 *   G^5 = (A6(240) - A6(16)) / (A1(240) - A1(16)),  error_pct = abs(1 - G)
 
+* The storage gates float between their samples, so a per-iteration figure of
+* 0.1 % rests on about 100 uV of gate voltage. At the default reltol of 1e-3
+* the figure moved by 0.1 %; 1e-5 agrees with 1e-6 within 0.005 %.
+.option reltol=1e-5
+
 .param code_low = 16 code_high = 240
 .param trst = 0.2125u
 .param t0 = {trst + 462.5n}

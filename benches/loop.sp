@@ -15,19 +15,18 @@ loop: phase margin of the coarse and fine sampling loops, switch overdrive
 
 vdd vdd 0 {vdd}
 .include "$ROOT/spice/core.spice"
-.include "$ROOT/spice/bank.spice"
 .include "$ROOT/benches/static_pins.inc"
 icode icode 0 1.7u
 
 * held gates of reg0 (a code-255 source) and of reg3's coarse transistor
-vhold_c0 xbank.xcore.xreg0.gc 0 0
-vhold_f0 xbank.xcore.xreg0.gf 0 0
-vhold_c3 xbank.xcore.xreg3.gc 0 0
+vhold_c0 xcore.xreg0.gc 0 0
+vhold_f0 xcore.xreg0.gf 0 0
+vhold_c3 xcore.xreg3.gc 0 0
 
 * AC test currents into X
-itest_1 0 xbank.xcore.x1 0
-itest_2 0 xbank.xcore.x2 0
-itest_3 0 xbank.xcore.x3 0
+itest_1 0 xcore.x1 0
+itest_2 0 xcore.x2 0
+itest_3 0 xcore.x3 0
 
 * threshold replica of the switches
 xrep rep_d rep_g rep_s 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -45,21 +44,21 @@ alter vsc1 dc = $&vsup
 alter vsr1 dc = $&vsup
 alter vld dc = $&vsup
 op
-let tmp = v(xbank.xcore.xreg1.gc)
+let tmp = v(xcore.xreg1.gc)
 set gate_fs = $&tmp
-let tmp = v(xbank.vref)
+let tmp = v(vref)
 set vref_level = $&tmp
-let tmp = max(v(xbank.xcore.x1), v(xbank.xcore.xreg1.gc))
+let tmp = max(v(xcore.x1), v(xcore.xreg1.gc))
 set node_sc = $&tmp
-let tmp = v(xbank.xcore.bus)
+let tmp = v(xcore.bus)
 set node_bus = $&tmp
-let tmp = v(xbank.xin)
+let tmp = v(xin)
 set node_ld = $&tmp
-let tmp = v(xbank.vcasn)
+let tmp = v(vcasn)
 set node_en = $&tmp
 alter @itest_1[acmag] = 1
 ac dec 50 1k 100g
-let h = v(xbank.xcore.xreg1.gc) / v(xbank.xcore.xreg1.gc)[0]
+let h = v(xcore.xreg1.gc) / v(xcore.xreg1.gc)[0]
 let phase = cph(h) * 180 / pi
 let hmag = mag(h)
 meas ac fn when phase = -90 fall=1
@@ -78,7 +77,7 @@ alter vld dc = 0
 alter vld dc = $&vsup
 alter vrd dc = $&vsup
 op
-let tmp = v(xbank.xrd)
+let tmp = v(xrd)
 set node_rd = $&tmp
 alter vld dc = 0
 alter vrd dc = 0
@@ -95,7 +94,7 @@ alter vsr2 dc = $&vsup
 op
 alter @itest_2[acmag] = 1
 ac dec 50 1k 100g
-let h = v(xbank.xcore.xreg2.gc) / v(xbank.xcore.xreg2.gc)[0]
+let h = v(xcore.xreg2.gc) / v(xcore.xreg2.gc)[0]
 let phase = cph(h) * 180 / pi
 let hmag = mag(h)
 meas ac fn when phase = -90 fall=1
@@ -118,11 +117,11 @@ alter vb3 dc = $&vsup
 alter vsf3 dc = $&vsup
 alter vld dc = $&vsup
 op
-let tmp = max(v(xbank.xcore.x3), v(xbank.xcore.xreg3.gf))
+let tmp = max(v(xcore.x3), v(xcore.xreg3.gf))
 set node_sf = $&tmp
 alter @itest_3[acmag] = 1
 ac dec 50 1k 100g
-let h = v(xbank.xcore.xreg3.gf) / v(xbank.xcore.xreg3.gf)[0]
+let h = v(xcore.xreg3.gf) / v(xcore.xreg3.gf)[0]
 let phase = cph(h) * 180 / pi
 let hmag = mag(h)
 meas ac fn when phase = -90 fall=1

@@ -19,21 +19,20 @@ noise: random copy noise per iteration, an estimate from .noise and kT/C
 
 vdd vdd 0 {vdd}
 .include "$ROOT/spice/core.spice"
-.include "$ROOT/spice/bank.spice"
 .include "$ROOT/benches/static_pins.inc"
 icode icode 0 0
 
 * held gates of the source and of reg1's coarse transistor
-vhold_c0 xbank.xcore.xreg0.gc 0 0
-vhold_f0 xbank.xcore.xreg0.gf 0 0
-vhold_c1 xbank.xcore.xreg1.gc 0 0
+vhold_c0 xcore.xreg0.gc 0 0
+vhold_f0 xcore.xreg0.gf 0 0
+vhold_c1 xcore.xreg1.gc 0 0
 
 * simulation temperature, read in the control block
 btemp celsius 0 v = temper
 
 * test currents into X of reg1 and out of vbp
-itest_x 0 xbank.xcore.x1 0
-itest_b xbank.vbp 0 0
+itest_x 0 xcore.x1 0
+itest_b vbp 0 0
 
 .control
 set num_threads=1
@@ -46,9 +45,9 @@ alter vb2 dc = $&vsup
 alter vsc2 dc = $&vsup
 alter vsr2 dc = $&vsup
 op
-let tmp = v(xbank.xcore.xreg2.gc)
+let tmp = v(xcore.xreg2.gc)
 set vgate_c = $&tmp
-let tmp = v(xbank.vref)
+let tmp = v(vref)
 set vgate_f = $&tmp
 alter ven2 dc = 0
 alter vb2 dc = 0
@@ -65,24 +64,24 @@ alter ven1 dc = $&vsup
 alter vb1 dc = $&vsup
 alter vsf1 dc = $&vsup
 op
-let tmp = v(xbank.xcore.xreg1.gf)
+let tmp = v(xcore.xreg1.gf)
 set gf_base = $&tmp
 let tmp = v(celsius) + 273.15
 set kelvin = $&tmp
-let tmp = v(xbank.vbp)
+let tmp = v(vbp)
 set vbp_base = $&tmp
 
 * gm_f from 1 nA into X, which the fine loop takes up in Mf
 alter itest_x dc = 1n
 op
-let tmp = 1n / (v(xbank.xcore.xreg1.gf) - $gf_base)
+let tmp = 1n / (v(xcore.xreg1.gf) - $gf_base)
 set gm_f = $&tmp
 alter itest_x dc = 0
 
 * gm_p from 1 nA out of vbp, seen by both sources on the bus
 alter itest_b dc = 1n
 op
-let tmp = $gm_f * (v(xbank.xcore.xreg1.gf) - $gf_base) / (v(xbank.vbp) - $vbp_base) / 2
+let tmp = $gm_f * (v(xcore.xreg1.gf) - $gf_base) / (v(vbp) - $vbp_base) / 2
 let tmp = abs(tmp)
 set gm_p = $&tmp
 alter itest_b dc = 0
@@ -90,7 +89,7 @@ alter itest_b dc = 0
 * fine-loop capacitance from its closed-loop corner, tau_f = C / gm_f
 alter @itest_x[acmag] = 1
 ac dec 40 1k 10g
-let zx = mag(v(xbank.xcore.x1))
+let zx = mag(v(xcore.x1))
 let zx0 = zx[0]
 meas ac f_fine when zx = $&zx0/sqrt(2) fall=1
 let tmp = 1 / (2 * pi * f_fine)
@@ -99,7 +98,7 @@ let tmp = $gm_f * $tau_f
 set c_fine = $&tmp
 
 * loop term
-noise v(xbank.xcore.xreg1.gf) itest_x dec 20 1 100g 1
+noise v(xcore.xreg1.gf) itest_x dec 20 1 100g 1
 setplot previous
 let n = length(frequency)
 let weight = 1 - cos(2 * pi * frequency * 400n)
@@ -109,76 +108,9 @@ let mid = (density[1,n-1] + density[0,n-2]) / 2
 let tmp = $gm_f * sqrt(mean(df * mid) * (n - 1))
 set sigma_loop = $&tmp
 
-* largest contributors to the loop term, each integrated as above
-* The lists hold the devices at X and in the bias path. listed_pct is their
-* sum in power, which shows how much of the loop term the lists cover.
-set mosfets = ( xcore.xreg0.xmc.msky130_fd_pr__nfet_01v8_lvt xcore.xreg1.xmc.msky130_fd_pr__nfet_01v8_lvt )
-set mosfets = ( $mosfets xcore.xreg0.xmf.msky130_fd_pr__nfet_01v8_lvt xcore.xreg1.xmf.msky130_fd_pr__nfet_01v8_lvt )
-set mosfets = ( $mosfets xcore.xreg0.xmp.msky130_fd_pr__pfet_01v8_lvt xcore.xreg1.xmp.msky130_fd_pr__pfet_01v8_lvt )
-set mosfets = ( $mosfets xcore.xreg0.xmpc.msky130_fd_pr__pfet_01v8_lvt xcore.xreg1.xmpc.msky130_fd_pr__pfet_01v8_lvt )
-set mosfets = ( $mosfets xcore.xreg0.xmcc.msky130_fd_pr__nfet_01v8 xcore.xreg1.xmcc.msky130_fd_pr__nfet_01v8 )
-set mosfets = ( $mosfets xcore.xreg0.xmfc.msky130_fd_pr__nfet_01v8 xcore.xreg1.xmfc.msky130_fd_pr__nfet_01v8 )
-set mosfets = ( $mosfets xcore.xreg0.xcgm.msky130_fd_pr__nfet_01v8_lvt xcore.xreg1.xcgm.msky130_fd_pr__nfet_01v8_lvt )
-set mosfets = ( $mosfets xcore.xreg1.xssf.msky130_fd_pr__nfet_01v8_lvt xcore.xbus.xs0.msky130_fd_pr__nfet_01v8_lvt )
-set mosfets = ( $mosfets xcore.xbus.xs1.msky130_fd_pr__nfet_01v8_lvt xbias.xmn0.msky130_fd_pr__nfet_01v8 )
-set mosfets = ( $mosfets xbias.xmn1.msky130_fd_pr__nfet_01v8 xbias.xmp0.msky130_fd_pr__pfet_01v8_lvt )
-set mosfets = ( $mosfets xbias.xmp0c.msky130_fd_pr__pfet_01v8_lvt xbias.xmf.msky130_fd_pr__nfet_01v8_lvt )
-set resistors = ( xcore.xreg0.xrc xcore.xreg1.xrc xcore.xreg0.xrf xcore.xreg1.xrf xbias.xrn0 xbias.xrn1 xbias.xrf )
-
-let shares = vector(40) * 0
-let count = 0
-foreach device $mosfets
-  let density = onoise.m.xbank.$device^2 * weight
-  let mid = (density[1,n-1] + density[0,n-2]) / 2
-  let shares[count] = $gm_f * sqrt(mean(df * mid) * (n - 1)) / 1.7u * 100
-  let count = count + 1
-end
-foreach device $resistors
-  let density = (onoise_r.xbank.{$device}.rbody^2 + onoise_r.xbank.{$device}.rhead^2) * weight
-  let mid = (density[1,n-1] + density[0,n-2]) / 2
-  let shares[count] = $gm_f * sqrt(mean(df * mid) * (n - 1)) / 1.7u * 100
-  let count = count + 1
-end
-let tmp = sqrt(mean(shares^2) * length(shares))
-set listed_val = $&tmp
-
-* rank: take the largest three, and find their names by their position
-let work = shares
-let picked = vector(3) * 0
-let value = vector(3) * 0
-let rank = 0
-while rank < 3
-  let value[rank] = vecmax(work)
-  let index = 0
-  while index < count
-    if work[index] = value[rank]
-      let picked[rank] = index
-      let work[index] = -1
-      let index = count
-    end
-    let index = index + 1
-  end
-  let rank = rank + 1
-end
-let tmp = value[0]
-set top1_val = $&tmp
-let tmp = value[1]
-set top2_val = $&tmp
-let tmp = value[2]
-set top3_val = $&tmp
-let position = 0
-foreach device $mosfets $resistors
-  if position = picked[0]
-    set top1 = $device
-  end
-  if position = picked[1]
-    set top2 = $device
-  end
-  if position = picked[2]
-    set top3 = $device
-  end
-  let position = position + 1
-end
+* every device's share, ranked by the bench's post script
+set filetype=ascii
+write noise_loop.raw
 
 * kT/C term
 let tmp = $gm_f * sqrt(1.380649e-23 * $kelvin / $c_fine)
@@ -186,7 +118,7 @@ set sigma_ktc = $&tmp
 
 * bias-line term
 alter @itest_b[acmag] = 1
-noise v(xbank.vbp) itest_b dec 20 1 100g
+noise v(vbp) itest_b dec 20 1 100g
 setplot previous
 let n = length(frequency)
 let weight = 2 * (1 - cos(2 * pi * frequency * 400n))
@@ -213,12 +145,5 @@ echo "gm_f_us = $&gm_f_us"
 echo "gm_p_us = $&gm_p_us"
 echo "tau_f_ns = $&tau_f_ns"
 echo "c_fine_ff = $&c_fine_ff"
-echo "top1_pct = $top1_val"
-echo "top1 device: $top1"
-echo "top2_pct = $top2_val"
-echo "top2 device: $top2"
-echo "top3_pct = $top3_val"
-echo "top3 device: $top3"
-echo "listed_pct = $listed_val"
 .endc
 .end

@@ -23,8 +23,13 @@ vsr3 sr3 0 0
 vld ld 0 0
 vrd rd 0 0
 
-xbank vdd 0 iref icode vout en0 en1 en2 en3 b0 b1 b2 b3 sc0 sc1 sc2 sc3
-+ sf0 sf1 sf2 sf3 sr0 sr1 sr2 sr3 ld rd bank
+* the bank's blocks at deck level, as in spice/bank.spice, so that probes into
+* the core reach the extracted netlist's flat names too
+xbias iref vbp vcasp vcasn vref vbr vdd 0 bias_gen
+xinput icode xin ld vbr vcasp vdd 0 input_cell
+xcore xin xrd en0 en1 en2 en3 b0 b1 b2 b3 sc0 sc1 sc2 sc3 sf0 sf1 sf2 sf3
++ sr0 sr1 sr2 sr3 ld rd vbp vcasp vcasn vref vdd 0 core
+xread xrd vout vbr vcasn vcasp vdd vdd 0 readout
 
 iref 0 iref 1u
 rref iref 0 10meg

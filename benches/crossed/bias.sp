@@ -9,7 +9,6 @@ bias: bias line levels and saturation margins at the operating point
 
 vdd vdd 0 {vdd}
 .include "$ROOT/spice/core.spice"
-.include "$ROOT/spice/bank.spice"
 .include "$ROOT/benches/static_pins.inc"
 icode icode 0 1.7u
 
@@ -25,15 +24,15 @@ alter vld dc = $&vsup
 op
 
 * bias lines
-let x = v(xbank.vbp)
+let x = v(vbp)
 echo "vbp_v = $&x"
-let x = v(xbank.vcasp)
+let x = v(vcasp)
 echo "vcasp_v = $&x"
-let x = v(xbank.vcasn)
+let x = v(vcasn)
 echo "vcasn_v = $&x"
-let x = v(xbank.vref)
+let x = v(vref)
 echo "vref_v = $&x"
-let x = v(xbank.vbr)
+let x = v(vbr)
 echo "vbr_v = $&x"
 
 * saturation margins
@@ -48,28 +47,28 @@ set nlvt_sat = .msky130_fd_pr__nfet_01v8_lvt[vdsat]
 set plvt_vds = .msky130_fd_pr__pfet_01v8_lvt[vds]
 set plvt_sat = .msky130_fd_pr__pfet_01v8_lvt[vdsat]
 foreach device xmn0 xmn1 xmn2 xmn3 xmnc
-  let x = abs(@m.xbank.xbias.$device$nfet_vds) - abs(@m.xbank.xbias.$device$nfet_sat)
+  let x = abs(@m.xbias.$device$nfet_vds) - abs(@m.xbias.$device$nfet_sat)
   echo "margin_$device$unit = $&x"
   let least = min(least, x)
 end
 foreach device xmfc xmf
-  let x = abs(@m.xbank.xbias.$device$nlvt_vds) - abs(@m.xbank.xbias.$device$nlvt_sat)
+  let x = abs(@m.xbias.$device$nlvt_vds) - abs(@m.xbias.$device$nlvt_sat)
   echo "margin_$device$unit = $&x"
   let least = min(least, x)
 end
 foreach device xmp0 xmp0c xmpc xmpr xmprc xmpf2 xmpfc xmpn xmpnc
-  let x = abs(@m.xbank.xbias.$device$plvt_vds) - abs(@m.xbank.xbias.$device$plvt_sat)
+  let x = abs(@m.xbias.$device$plvt_vds) - abs(@m.xbias.$device$plvt_sat)
   echo "margin_$device$unit = $&x"
   let least = min(least, x)
 end
 echo "margin_bias_min_v = $&least"
 
 * register source and cascode of reg1
-let x = abs(@m.xbank.xcore.xreg1.xmp$plvt_vds) - abs(@m.xbank.xcore.xreg1.xmp$plvt_sat)
+let x = abs(@m.xcore.xreg1.xmp$plvt_vds) - abs(@m.xcore.xreg1.xmp$plvt_sat)
 echo "margin_source_v = $&x"
-let x = abs(@m.xbank.xcore.xreg1.xmpc$plvt_vds) - abs(@m.xbank.xcore.xreg1.xmpc$plvt_sat)
+let x = abs(@m.xcore.xreg1.xmpc$plvt_vds) - abs(@m.xcore.xreg1.xmpc$plvt_sat)
 echo "margin_cascode_v = $&x"
-let x = v(xbank.xcore.x1)
+let x = v(xcore.x1)
 echo "x_level_v = $&x"
 .endc
 .end
