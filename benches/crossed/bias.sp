@@ -46,12 +46,12 @@ set nlvt_vds = .msky130_fd_pr__nfet_01v8_lvt[vds]
 set nlvt_sat = .msky130_fd_pr__nfet_01v8_lvt[vdsat]
 set plvt_vds = .msky130_fd_pr__pfet_01v8_lvt[vds]
 set plvt_sat = .msky130_fd_pr__pfet_01v8_lvt[vdsat]
-foreach device xmn0 xmn1 xmn2 xmn3 xmnc
+foreach device xmn0 xmn1 xmn2 xmn3 xmnc xmfc
   let x = abs(@m.xbias.$device$nfet_vds) - abs(@m.xbias.$device$nfet_sat)
   echo "margin_$device$unit = $&x"
   let least = min(least, x)
 end
-foreach device xmfc xmf
+foreach device xmf
   let x = abs(@m.xbias.$device$nlvt_vds) - abs(@m.xbias.$device$nlvt_sat)
   echo "margin_$device$unit = $&x"
   let least = min(least, x)
