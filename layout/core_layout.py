@@ -39,10 +39,13 @@ SIZES = {
     "xmpc": ("pfet_lvt", 6, 1.5, 2),
 
     # coarse and fine memory with their cascodes
-    "xmcc": ("nfet_lvt", 4, 1, 2),
-    "xmc": ("nfet_lvt", 1.5, 3, 1),
-    "xmfc": ("nfet_lvt", 0.6, 1, 1),
-    "xmf": ("nfet_lvt", 1.5, 20, 1),
+    "xmcc": ("nfet", 4, 1, 2),
+    "xmc": ("nfet_lvt", 5, 1, 4),
+    "xmfc": ("nfet", 0.6, 1, 1),
+    "xmf": ("nfet_lvt", 0.75, 1, 1),
+
+    # fine gate capacitor, in the passive band
+    "xcgm": ("nfet_lvt", 6.35, 6.35, 1),
 
     # gate switches and their dummies
     "xssc": ("nfet_lvt", 0.84, 0.15, 1),
@@ -84,7 +87,8 @@ NETS = {
     "xsr1": "srb sr vss", "xsr2": "srb sr vdd", "xsr3": "srd srb vss", "xsr4": "srd srb vdd",
     "xcgn": "ncg end vcasn", "xcgp": "ncg enb vcasn", "xcgd": "ncg enb vss",
     "xmp": "px vbp vdd", "xmpc": "x vcasp px",
-    "xmcc": "x ncg dc", "xmc": "dc gc vss", "xmfc": "x ncg df", "xmf": "df gf vss",
+    "xmcc": "x ncg dc", "xmc": "dc gc sc_deg", "xmfc": "x ncg df", "xmf": "df gf sf_deg",
+    "xcgm": "vss gf vss",
     "xssc": "x scd gc", "xdsc": "gc scb gc",
     "xssf": "x sfd gf", "xdsf": "gf sfb gf",
     "xssr": "vref srd gf", "xdsr": "gf srb gf",
@@ -101,10 +105,10 @@ NETS = {
 # sit over the two storage groups, which leaves the middle of the slice, between
 # them, to the metal 3 crossings.
 REGISTER_ROWS = {
-    "pdig": "xcgp xen2 xen4 xcn2 @19 xsr2 xsr4 xsf2 xsf4 @38.3 xdb xdd xsc2 xsc4",
-    "ndig": "xcgn - xcgd xen1 xen3 xcn1 @19 xsr1 xsr3 xsf1 xsf3 @38.3 xda xdc xsc1 xsc3",
-    "nana": "xmf xdsr xssr xdsf xssf xmfc xs xmcc ~xssc xdsc ~xmc",
-    "pana": "xkp xkc xmp xmpc",
+    "pdig": "@2.6 xen2 xen4 xcn2 @21 xsr2 xsr4 xsf2 xsf4 @38.3 xdb xdd xsc2 xsc4",
+    "ndig": "@2.6 xen1 xen3 xcn1 @21 xsr1 xsr3 xsf1 xsf3 @38.3 xda xdc xsc1 xsc3",
+    "nana": "@18.45 xmf xdsr xssr xdsf xssf xs xmfc xcgn xcgd xmcc @39.1 ~xssc xdsc @42.1 ~xmc",
+    "pana": "xkp xkc xmp xmpc @38.4 xcgp",
 }
 BUS_END_ROWS = {
     "pdig": "xdlb xdld xdrb xdrd",
@@ -122,20 +126,59 @@ STORAGE = {"gc", "gf"}
 SWITCH_GAP = 0.35
 DUMMY_L = 0.5
 
+# Nets strapped along the top of the analog row, none of which enters channel
+# B: the storage nets, the memories' degenerated sources, which rise to their
+# resistors in the band, and the cascode gates. The crossings keep off the
+# first two kinds.
+DEGENERATED = {"sc_deg", "sf_deg"}
+LOCAL = STORAGE | DEGENERATED | {"ncg"}
+
+# Resistors and MIM capacitors as W and L (um) with their two nets; a MIM's
+# first net is its top plate
+RESISTORS = {"xrc": (0.35, 25), "xrf": (0.35, 167)}
+MIMS = {"xcgc": (4.5, 4.5)}
+TERMINALS = {"xrc": "sc_deg vss", "xrf": "sf_deg vss", "xcgc": "gc vss"}
+
+# The passives sit in a band between the analog row's vss rail and a second
+# one, in the notation of the rows: the fine resistor over Mf, the fine-gate
+# capacitor over the fine switches, then a gap for the metal 3 crossings, the
+# MIM over the coarse switches and the coarse resistor over Mc. gc, gf, sc_deg
+# and sf_deg rise to them on metal 2, straight from their straps, and meet no
+# other line on the way.
+BAND = "@2.6 ~xrf xcgm @41.1 ~xcgc xrc"
+BAND_HEIGHT = 9.5
+BAND_GAP = 0.6
+
+# Other metal 3 keeps this far from a MIM's bottom plate, more than the kit's
+# 1.34 um from capm, because the crossings carry the phases. The MOS capacitor's
+# gate is gf itself: a crossing 0.8 um from it put 0.37 fF on gf.
+MIM_CLEARANCE = 1.6
+CAP_CLEARANCE = 1.0
+
+# Band geometry: poly resistors keep 0.48 um from the rails' taps and between
+# strips, with contact heads 2.16 um long; the capacitor's gate contact and
+# diffusion sit just above the lower rail, the MIM's landing well under capm
+RES_CLEAR = 0.7
+RES_SPACE = 0.48
+RES_HEAD = 2.16
+CAP_GATE = 0.75
+CAP_BOTTOM = 1.1
+MIM_LANDING = 1.0
+
 # Bias lines and the bus span the slice, on fixed tracks above and below the
 # others. vbp and vcasp run beside the PMOS row that uses them, behind vref, the
 # bus and empty tracks (None), because a kick on them moves every register's
-# source current.
-BIAS = {"A": ([], [None, None, "ncg", "vcasn"]),
-        "B": (["ncg", None], [None, None, "bus", None, "vref", "vcasp", "vbp"])}
+# source current. vcasn stays in channel A, away from X, and crosses once.
+BIAS = {"A": ([], [None, "vcasn"]),
+        "B": ([], [None, None, "bus", None, "vref", "vcasp", "vbp"])}
 GLOBAL = {"vcasn", "vref", "vcasp", "vbp", "bus"}
 
-# The cascode gates take a kick from any switched line near them, and the
-# cascodes pass it to X while the fine gate samples. With 2.5 fF from sfd to
-# ncg the gain error at slow_cold was 0.39 %. ncg keeps to tracks beside vcasn
-# and empty ones, its drivers sit among the en drivers, and its metal 3 crossing
-# runs between two vss straps, 2 um from the other crossings.
-QUIET = {"ncg"}
+# Every fF on the cascode gates is charge that vcasn gives up when a register
+# turns on, and the coarse memory feels the dip while it is sampled or read.
+# The cascode-gate switch therefore sits in the analog rows between the two
+# cascodes, so that ncg is a strap along their gate contacts and a riser from
+# the PMOS; with its drivers among the en drivers, ncg carried 14 fF of wiring
+# and the gain error at slow_cold was 1.2 %.
 TRACK_ORDER = ["x", "df", "dc", "px", "cancel"]
 PORTS = ["en", "sc", "sf", "sr", "b"]
 
@@ -144,6 +187,7 @@ LAYERS = {
     "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "polyres": (66, 13), "rpm": (86, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5)}
 SUPPLY = {"vdd", "vss"}
@@ -191,7 +235,7 @@ class Row:
         self.head = self.wmax + 0.33
         self.rail = self.wmax + 0.935
         self.shapes, self.pads, self.lvt, self.heads, self.guards = [], [], [], [], []
-        self.local = {}
+        self.local, self.reach = {}, {}
         x = MARGIN
         for name in self.items:
             if name == "-":
@@ -216,11 +260,15 @@ class Row:
     def to_rail(self, x, y):
         self.add("li", x - 0.085, x + 0.085, y, self.rail)
 
-    def device(self, x, name, mirror):
+    def device(self, x, name, mirror, memory=False):
         model, w, l, fingers = SIZES[name]
         drain, gate, source = NETS[name].split()
         finger = snap(w / fingers)
         nets = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
+        if memory:
+            # drains at the ends, so that the gate contact beyond them keeps the
+            # storage strap clear of the sources, which rise to the band
+            nets = [drain if (fingers - k) % 2 == 0 else source for k in range(fingers + 1)]
         storage = [net in STORAGE for net in nets]
         gap = max(0.055, math.ceil((self.pitch - 0.17 - l) / 2 / GRID - 1e-6) * GRID)
         if any(storage) and not all(storage):
@@ -234,7 +282,9 @@ class Row:
         # under its storage side, so that no gate line runs among the straps
         long_gate = step >= 2 * self.pitch and not any(storage)
         below = any(storage) and not long_gate
-        if long_gate:
+        if memory:
+            head = diff_end - 0.145 + self.pitch
+        elif long_gate:
             head = 0.145 + step - self.pitch
         elif below:
             head = first + l / 2 if all(storage) else 0.145 + step * storage.index(True)
@@ -262,14 +312,14 @@ class Row:
             rect("li", u - 0.085, u + 0.085, bottom - 0.095, top)
             if net in SUPPLY:
                 self.to_rail(at(u), bottom)
-            elif net in STORAGE:
+            elif net in LOCAL and self.kind == "n":
                 rect("li", u - 0.085, u + 0.085, bottom, self.head + 0.18)
                 self.local.setdefault(net, []).append(at(u))
             else:
                 self.pads.append((at(u), bottom + 0.085, net))
 
         # gate fingers and their contact
-        neck = long_gate and fingers == 1
+        neck = long_gate and fingers == 1 and not memory
         for k in range(fingers):
             u = first + k * step
             rect("poly", u, u + l, head_y if below else -0.13, finger + 0.13 if neck or below else self.head)
@@ -281,10 +331,10 @@ class Row:
                 # vss on local interconnect over the gate screens the storage side from x
                 rect("li", first + l / 2 - 0.085, first + l / 2 + 0.085, 0, self.rail)
         else:
-            rect("poly", first, last if long_gate else max(last, head + 0.165),
+            rect("poly", first, last if long_gate and not memory else max(last, head + 0.165),
                  self.head - 0.165, self.head + 0.165)
         self.contact_head(at(head), head_y)
-        if gate in STORAGE:
+        if gate in LOCAL and self.kind == "n":
             self.local.setdefault(gate, []).append(at(head))
         else:
             self.pads.append((at(head), head_y, gate))
@@ -297,7 +347,7 @@ class Row:
         """A memory transistor with dummy gates at both ends, inside its own guard ring."""
         ring = x + 0.2
         left = ring + 0.81
-        right = self.device(left + DUMMY_L + 0.3, name, mirror) + 0.3
+        right = self.device(left + DUMMY_L + 0.3, name, mirror, memory=True) + 0.3
         for dummy in (left, right):
             self.add("poly", dummy, dummy + DUMMY_L, -0.13, self.head + 0.165)
             self.contact_head(dummy + DUMMY_L / 2, self.head)
@@ -319,13 +369,15 @@ class Row:
         for start, end in merge_spans(self.lvt, 0.4):
             frame("lvtn", start, end, -0.3, self.wmax + 0.3)
 
-        # storage straps along the gate contacts, away from the channel
-        for xs in self.local.values():
+        # storage straps along the gate contacts, away from the channel, out to
+        # where their lines leave for the band
+        for net, xs in self.local.items():
             for x in xs:
                 frame("mcon", x - 0.085, x + 0.085, self.head - 0.085, self.head + 0.085)
                 frame("met1", x - 0.13, x + 0.13, self.head - 0.17, self.head + 0.17)
                 frame("via1", x - 0.075, x + 0.075, self.head - 0.075, self.head + 0.075)
-            frame("met2", min(xs) - 0.2, max(xs) + 0.2, self.head - 0.15, self.head + 0.15)
+            reach = xs + self.reach.get(net, [])
+            frame("met2", min(reach) - 0.2, max(reach) + 0.2, self.head - 0.15, self.head + 0.15)
 
         # guard rings, their bottom bars on the channel side
         bottom, top = -0.86, self.wmax + 0.9
@@ -358,6 +410,190 @@ class Row:
             frame(tap_implant, outer - 0.535, outer + 0.125, -0.985, self.wmax + 0.605)
         if self.kind == "p":
             frame("nwell", 0, width, -0.3, self.wmax + 1.32)
+
+
+class Band:
+    """Passive devices in their own frame, the lower vss rail at y = 0 and the
+    upper one at y = height. Terminals are where a metal 2 line from below lands."""
+
+    def __init__(self, names, height):
+        self.height = height
+        self.shapes, self.polygons, self.terminals, self.keepout = [], [], [], []
+        x = MARGIN
+        for name in names.split():
+            if name.startswith("@"):
+                x = max(x, float(name[1:]))
+                continue
+            base, mirror = name.lstrip("~"), name.startswith("~")
+            start, margin = x, 0
+            if base in RESISTORS:
+                x = self.resistor(x, base, mirror)
+            elif base in MIMS:
+                x = self.mim(x, base, mirror)
+                margin = MIM_CLEARANCE
+            else:
+                x = self.mos_capacitor(x, base)
+                margin = CAP_CLEARANCE
+            self.keepout.append((start - margin, x + margin))
+            x += BAND_GAP
+        self.width = x - BAND_GAP + MARGIN
+
+    def add(self, layer, x0, x1, y0, y1):
+        self.shapes.append((layer, x0, x1, y0, y1))
+
+    def landing(self, net, x, y):
+        """mcon, met1 and via1 on local interconnect, for a metal 2 line from below."""
+        self.add("mcon", x - 0.085, x + 0.085, y - 0.085, y + 0.085)
+        self.add("met1", x - 0.13, x + 0.13, y - 0.17, y + 0.17)
+        self.add("via1", x - 0.075, x + 0.075, y - 0.075, y + 0.075)
+        self.terminals.append((net, x, y))
+
+    def resistor(self, x, name, mirror):
+        """A res_high_po snake between two dummy strips, under one rpm. The first
+        finger starts at its first net at the bottom."""
+        w, length = RESISTORS[name]
+        first_net, last_net = TERMINALS[name].split()
+        pitch = w + RES_SPACE
+        bottom = RES_CLEAR
+
+        # Magic reports the length between the contact cuts and counts each
+        # corner of a bend as half a square, so the fingers are cut to give
+        # exactly the schematic's L
+        def reported(fingers, span):
+            return fingers * span + (fingers - 1) * (pitch - 2 * w) - 2 * RES_HEAD + 2 * 0.08
+
+        span_max = self.height - 2 * RES_CLEAR
+        fingers = 1
+        while reported(fingers, span_max) < length:
+            fingers += 1
+        span = snap((length - reported(fingers, 0)) / fingers)
+        top = bottom + span
+
+        def left(column):
+            return x + 0.2 + column * pitch
+
+        def head(column, end, direction):
+            """Contact head of a strip at its end y = end, running into it along direction."""
+            x0 = left(column)
+            inner = end + direction * (RES_HEAD - 0.08)
+            self.add("licon", x0 + (w - 0.19) / 2, x0 + (w + 0.19) / 2, end + direction * 0.08, inner)
+            self.add("li", x0, x0 + w, end, end + direction * RES_HEAD)
+            return gdstk.rectangle((x0, min(end, inner)), (x0 + w, max(end, inner)))
+
+        # snake, dummies and their heads
+        poly, heads = [], []
+        columns = [fingers - k if mirror else k + 1 for k in range(fingers)]
+        for k, column in enumerate(columns):
+            poly.append(gdstk.rectangle((left(column), bottom), (left(column) + w, top)))
+            if k + 1 < fingers:
+                link = (top - w, top) if k % 2 == 0 else (bottom, bottom + w)
+                low, high = sorted((left(column), left(columns[k + 1])))
+                poly.append(gdstk.rectangle((low, link[0]), (high + w, link[1])))
+        heads.append(head(columns[0], bottom, 1))
+        end_at_top = fingers % 2 == 1
+        heads.append(head(columns[-1], top if end_at_top else bottom, -1 if end_at_top else 1))
+        self.landing(first_net, left(columns[0]) + w / 2, bottom + 0.3)
+        last = left(columns[-1])
+        if end_at_top:
+            self.add("li", last, last + w, top, self.height)
+        else:
+            self.add("li", last, last + w, 0, bottom)
+        for column in (0, fingers + 1):
+            poly.append(gdstk.rectangle((left(column), bottom), (left(column) + w, top)))
+            heads.append(head(column, bottom, 1))
+            heads.append(head(column, top, -1))
+            self.add("li", left(column), left(column) + w, 0, bottom)
+            self.add("li", left(column), left(column) + w, top, self.height)
+        poly = gdstk.boolean(poly, [], "or")
+        self.polygons += [("poly", shape) for shape in poly]
+        self.polygons += [("polyres", shape) for shape in gdstk.boolean(poly, heads, "not")]
+
+        # implants and markers over the whole row; psdm runs on into the rails'
+        right = left(fingers + 1) + w
+        self.add("psdm", x + 0.2 - 0.11, right + 0.11, 0, self.height)
+        self.add("npc", x + 0.2 - 0.095, right + 0.095, bottom - 0.095, top + 0.095)
+        self.add("rpm", x, right + 0.2, bottom - 0.2, top + 0.2)
+        return right + 0.2
+
+    def mos_capacitor(self, x, name):
+        """An NMOS with drain and source on the upper rail and its gate contact below."""
+        model, w, l, _ = SIZES[name]
+        drain, gate, source = NETS[name].split()
+        assert drain in SUPPLY and source in SUPPLY
+        diff_end = 0.29 + 0.28 + l
+        x0, y0 = x + 0.18, CAP_BOTTOM
+        self.add("diff", x0, x0 + diff_end, y0, y0 + w)
+        count = int((w - 0.29) / 0.34 + 1e-6) + 1
+        low = snap((w - 0.17 - (count - 1) * 0.34) / 2)
+        for u in (0.145, diff_end - 0.145):
+            for i in range(count):
+                y = y0 + low + 0.085 + i * 0.34
+                self.add("licon", x0 + u - 0.085, x0 + u + 0.085, y - 0.085, y + 0.085)
+            self.add("li", x0 + u - 0.085, x0 + u + 0.085, y0 + low - 0.095, self.height)
+
+        # gate, its contact under the diffusion
+        center = x0 + 0.285 + l / 2
+        self.add("poly", x0 + 0.285, x0 + 0.285 + l, CAP_GATE - 0.165, y0 + w + 0.13)
+        self.add("licon", center - 0.085, center + 0.085, CAP_GATE - 0.085, CAP_GATE + 0.085)
+        self.add("li", center - 0.18, center + 0.18, CAP_GATE - 0.085, CAP_GATE + 0.085)
+        self.add("npc", center - 0.185, center + 0.185, CAP_GATE - 0.185, CAP_GATE + 0.185)
+        self.landing(gate, center, CAP_GATE)
+
+        # a vss plate on metal 1 screens the gate from the crossings; it meets
+        # vss through the contact columns, since a wide plate must keep 0.28 um
+        # from the rail's neighbours
+        self.add("met1", x0, x0 + diff_end, y0 + 0.2, y0 + w)
+        for u in (0.145, diff_end - 0.145):
+            for i in range(1, count - 1, 2):
+                y = y0 + low + 0.085 + i * 0.34
+                self.add("mcon", x0 + u - 0.085, x0 + u + 0.085, y - 0.085, y + 0.085)
+
+        self.add("nsdm", x0 - 0.125, x0 + diff_end + 0.125, y0 - 0.125, y0 + w + 0.125)
+        if model.endswith("lvt"):
+            self.add("lvtn", x0 - 0.18, x0 + diff_end + 0.18, y0 - 0.18, y0 + w + 0.18)
+        return x0 + diff_end + 0.18
+
+    def mim(self, x, name, mirror):
+        """A cap_mim_m3_1 whose metal 3 plate reaches over the upper rail, where it
+        drops to vss. The top plate leaves on metal 4 for a landing below it."""
+        w, l = MIMS[name]
+        top_net, bottom_net = TERMINALS[name].split()
+        assert bottom_net == "vss"
+        x0, y1 = x + 0.2, self.height - 0.35
+        y0 = y1 - l
+        self.add("capm", x0, x0 + w, y0, y1)
+        self.add("met3", x, x0 + w + 0.2, y0 - 0.2, self.height + 0.2)
+        count = [int((size - 0.8) / 0.4 + 1e-6) + 1 for size in (w, l)]
+        start = [origin + (size - 0.2 - (n - 1) * 0.4) / 2 for origin, size, n in zip((x0, y0), (w, l), count)]
+        for i in range(count[0]):
+            for j in range(count[1]):
+                u, v = start[0] + i * 0.4, start[1] + j * 0.4
+                self.add("via3", u, u + 0.2, v, v + 0.2)
+        self.add("met4", x0 + 0.195, x0 + w - 0.195, y0 + 0.195, y1 - 0.195)
+
+        # bottom plate to the rail
+        for i in range(int((w - 0.2) / 0.6) + 1):
+            u = x + 0.5 + i * 0.6
+            self.add("via2", u - 0.1, u + 0.1, self.height - 0.1, self.height + 0.1)
+            self.add("met2", u - 0.14, u + 0.14, self.height - 0.185, self.height + 0.185)
+            self.add("via1", u - 0.075, u + 0.075, self.height - 0.075, self.height + 0.075)
+
+        # top plate down to its landing
+        u = x + 0.5 if mirror else x0 + w - 0.3
+        self.add("met4", u - 0.25, u + 0.25, MIM_LANDING - 0.25, y0 + 0.5)
+        self.add("via3", u - 0.1, u + 0.1, MIM_LANDING - 0.1, MIM_LANDING + 0.1)
+        self.add("met3", u - 0.25, u + 0.25, MIM_LANDING - 0.25, MIM_LANDING + 0.25)
+        self.add("via2", u - 0.1, u + 0.1, MIM_LANDING - 0.1, MIM_LANDING + 0.1)
+        self.add("met2", u - 0.14, u + 0.14, MIM_LANDING - 0.185, MIM_LANDING + 0.185)
+        self.terminals.append((top_net, u, MIM_LANDING))
+        return x0 + w + 0.2
+
+    def emit(self, cell, origin):
+        for layer, x0, x1, y0, y1 in self.shapes:
+            box(cell, layer, x0, x1, origin + y0, origin + y1)
+        for layer, shape in self.polygons:
+            points = [(snap(x), snap(origin + y)) for x, y in shape.points]
+            cell.add(gdstk.Polygon(points, *LAYERS[layer]))
 
 
 def rail(cell, y, width, kind):
@@ -428,28 +664,43 @@ def assign_tracks(spans, fixed):
     return tracks, len(used)
 
 
-def build(name, row_names, register=None):
+def build(name, row_names, band_names, register=None):
     """One slice of the core. The bus end takes its rows, channels and bias tracks
     from the register, so that rails and tracks run on across the core."""
     rows = {key: Row("p" if key[0] == "p" else "n", row_names[key],
                      register and register["rows"][key].wmax) for key in row_names}
-    width = snap(max(row.width for row in rows.values()))
+    band = Band(band_names, BAND_HEIGHT)
+    width = snap(max([row.width for row in rows.values()] + [band.width]))
+
+    # storage and degeneration straps run on to the band's terminals
+    analog = rows["nana"]
+    for net, x, _ in band.terminals:
+        assert net in analog.local, f"{name}: {net} has no strap in the analog row"
+        analog.reach.setdefault(net, []).append(x)
 
     # nets of each channel; those in both cross on metal 3
     pads = {"A": {}, "B": {}}
+    risers = [(x, y, net) for x, y, net in rows["pana"].pads if net in LOCAL]
     for key, row in rows.items():
         for x, _, net in row.pads:
-            pads[CHANNEL[key]].setdefault(net, []).append(x)
+            if net not in LOCAL:
+                pads[CHANNEL[key]].setdefault(net, []).append(x)
+    for x, _, net in risers:
+        analog.reach.setdefault(net, []).append(x)
     taken = [x for key in ("pdig", "pana") for x, _, _ in rows[key].pads]
-    blocked = [(min(xs), max(xs)) for xs in rows["nana"].local.values()]
-    rings = rows["nana"].guards
+    blocked = [(min(xs + analog.reach.get(net, [])), max(xs + analog.reach.get(net, [])))
+               for net, xs in analog.local.items() if net in STORAGE | DEGENERATED]
+    blocked += band.keepout
+    rings = analog.guards
     columns = {}
-    for net in sorted(set(pads["A"]) & set(pads["B"]), key=lambda net: (net not in QUIET, net)):
+    # a fixed track of channel A counts as a pad there
+    for net in BIAS["A"][0] + BIAS["A"][1]:
+        if net in pads["B"]:
+            pads["A"].setdefault(net, [])
+    for net in sorted(set(pads["A"]) & set(pads["B"])):
         columns[net] = free_column(sum(pads["B"][net]) / len(pads["B"][net]), taken, blocked, rings,
                                    MARGIN, width - MARGIN)
         taken.append(columns[net])
-        if net in QUIET:
-            blocked.append((columns[net] - 1.4, columns[net] + 1.4))
     vdd_strap = None
     if register is None:
         vdd_strap = free_column(width / 2, taken, blocked, [], MARGIN, width - MARGIN)
@@ -482,7 +733,8 @@ def build(name, row_names, register=None):
     origin = {"pana": wmax["pana"] + 0.935}
     origin["nana"] = origin["pana"] + 0.9 + (count["B"] - 1) * TRACK_PITCH
     vss_rail = origin["nana"] + wmax["nana"] + 0.935
-    origin["ndig"] = vss_rail + wmax["ndig"] + 0.935
+    band_rail = vss_rail + band.height
+    origin["ndig"] = band_rail + wmax["ndig"] + 0.935
     origin["pdig"] = origin["ndig"] + 0.9 + (count["A"] - 1) * TRACK_PITCH
     vdd_rail = origin["pdig"] + wmax["pdig"] + 0.935
     sign = {"pdig": 1, "ndig": -1, "nana": 1, "pana": -1}
@@ -496,34 +748,40 @@ def build(name, row_names, register=None):
         row.emit(cell, origin[key], sign[key], width)
     rail(cell, 0, width, "p")
     rail(cell, vss_rail, width, "n")
+    rail(cell, band_rail, width, "n")
     rail(cell, vdd_rail, width, "p")
+    band.emit(cell, vss_rail)
+    for x in (0, width - 0.4):
+        box(cell, "met1", x, x + 0.4, vss_rail, band_rail)
+    for net, x, y in band.terminals:
+        box(cell, "met2", x - 0.14, x + 0.14, origin["nana"] + analog.head - 0.15, vss_rail + y + 0.185)
     for side in "AB":
         for net, (_, (start, end)) in tracks[side].items():
             y = track_y(side, net)
             box(cell, "met2", max(start, 0), min(end, width), y - 0.15, y + 0.15)
     for key, row in rows.items():
         for x, y, net in row.pads:
-            stub(cell, row.stub, x, origin[key] + sign[key] * y, track_y(CHANNEL[key], net))
+            if net not in LOCAL:
+                stub(cell, row.stub, x, origin[key] + sign[key] * y, track_y(CHANNEL[key], net))
+    for x, y, net in risers:
+        stub(cell, "met3", x, origin["pana"] - y, origin["nana"] + analog.head)
     for net, x in columns.items():
         strap(cell, x, track_y("A", net), track_y("B", net))
-        if net in QUIET:
-            for side in (-0.66, 0.66):
-                box(cell, "met3", x + side - 0.165, x + side + 0.165, track_y("B", net), track_y("A", net))
-                square(cell, "via1", x + side, vss_rail, 0.15)
-                box(cell, "met2", x + side - 0.14, x + side + 0.14, vss_rail - 0.185, vss_rail + 0.185)
-                square(cell, "via2", x + side, vss_rail, 0.2)
     if vdd_strap:
         strap(cell, vdd_strap, 0, vdd_rail, rails=True)
 
+    # a net on both sides is labelled on its fixed track
     labels = {net: (sum(tracks[side][net][1]) / 2, track_y(side, net))
               for side in "AB" for net in tracks[side]}
+    labels.update({net: (width / 2, track_y(side, net)) for side in "AB"
+                   for net in BIAS[side][0] + BIAS[side][1] if net in tracks[side]})
     labels.update(vdd=(width / 2, vdd_rail), vss=(width / 2, vss_rail))
     return cell, {"rows": rows, "count": count, "used": used, "width": width, "labels": labels}
 
 
 def draw():
-    register, slice_ = build("s2i_register", REGISTER_ROWS)
-    bus_end, end = build("copy_bus_end", BUS_END_ROWS, slice_)
+    register, slice_ = build("s2i_register", REGISTER_ROWS, BAND)
+    bus_end, end = build("copy_bus_end", BUS_END_ROWS, "", slice_)
     core = gdstk.Cell("core")
     pitch = slice_["width"]
     for k in range(4):
