@@ -330,3 +330,82 @@ core, against 0.10, 0.07, 0.05, 0.09 and 0.11 % on the schematic without wire
 loads. No single net accounts for what is left. At sf_cold, taking the wiring
 capacitance of any one net out of the extracted netlist lowers the error by
 0.1 % at most (cancel, sfd, scd and srb come nearest to that).
+
+Cascode-gate charge in the drawn core
+-------------------------------------
+The core was redrawn for the resized register. Its two resistors, the MIM on
+gc and the MOS capacitor on gf sit in a band between the analog row's vss rail
+and a second vss rail, and gc, gf, sc_deg and sf_deg rise to them on metal 2
+without running beside any other line. The first version of that drawing
+passed DRC and LVS, but the gain bench read 1.24 % per iteration at slow_cold
+on the extracted core against 0.18 % on the schematic (`signoff sim
+signoff/core.toml gain --corner slow_cold`, with and without `--schematic`).
+
+We took capacitors out of a copy of the extracted netlist (design runs at
+slow_cold). With no wiring capacitance at all the bench read 0.26 %, and with
+only the capacitors on the cascode gates (ncg) removed it read 0.48 %. The
+storage nets, the degenerated sources and X made little difference. ncg then
+carried 14 fF of wiring in each register, 5.9 fF of it to vss and 4.0 fF to
+vcasn, because its crossing from the cascode-gate switch among the en drivers
+down to the cascodes now ran through the band.
+
+The cause lies in the register's bias. When a register turns on, its cascode
+gates charge from vcasn through the transmission gate, and vcasn dips. In the
+schematic at slow_cold it falls from 0.926 to 0.848 V and is still 9 mV low
+when the coarse phase ends. At that corner the coarse memory of the register
+that holds code 240 has only 94 mV from drain to source (dc at 0.197 V, sc_deg
+at 0.103 V), at the edge of triode, so its current follows the cascode gate,
+and the fine phase removes only part of that error. Probe decks on the
+schematic gain bench with a capacitor added on ncg in every register (design
+runs, not kept) show how little load the register tolerates:
+
+=========  ====================================  ===========================
+corner     added on ncg                          gain error, % per iteration
+=========  ====================================  ===========================
+slow_cold  nothing                               0.176
+slow_cold  3 fF to vss                           0.255
+slow_cold  6 fF to vss                           0.387
+slow_cold  14 fF to vss                          0.956
+slow_cold  14 fF to vcasn                        0.550
+typical    nothing                               0.209
+typical    3 fF to vss                           0.231
+typical    6 fF to vss                           0.313
+slow_cold  nothing, cascode gates 50 mV higher   0.091
+slow_cold  6 fF to vss, cascode gates 50 mV      0.042
+           higher
+=========  ====================================  ===========================
+
+In the last two rows an ideal 50 mV source between vcasn and the transmission
+gate, in the probe deck only, gives the coarse memory more drain headroom, and
+the load on ncg no longer matters.
+
+The cascode-gate switch (xcgn, xcgd and xcgp) now sits in the analog rows
+between the two cascodes. ncg is a strap along their gate contacts with one
+metal 3 riser from the PMOS, and vcasn stays in channel A, away from X, and
+crosses once. ncg's wiring fell to 6.1 fF (2.3 fF to vss, 1.2 fF to enb,
+0.7 fF to vcasn and 0.5 fF to X). Most of what is left lies within the five
+devices on the net, between their gates and contacts, so the drawing cannot
+take it much lower. A crossing 0.8 um from the MOS capacitor's gate also put
+0.37 fF from sfb on gf. The capacitor now has a vss plate on metal 1 and the
+crossings keep 1 um further away, which leaves 0.16 fF between gf and all
+phase lines together.
+
+The whole run of signoff/core.toml on this drawing, against the schematic
+(`signoff sim signoff/core.toml gain --schematic`), gives in % per iteration:
+
+==========  =================  =========  =====================
+corner      extracted core     schematic  extracted, ncg's
+                                          capacitors removed
+==========  =================  =========  =====================
+typical     0.428              0.209      0.133
+slow_cold   0.736              0.176      0.197
+fast_hot    0.446              0.090      0.210
+sf_cold     0.306              0.127      not run
+fs_cold     0.322              0.099      not run
+==========  =================  =========  =====================
+
+The last column comes from design runs on copies of the extracted netlist. The
+row is missed at every corner. What is left on ncg is worth about 0.3 to
+0.5 % at typical and slow_cold, and the schematic has no margin for even 3 fF
+at typical, so the coarse memory needs more drain headroom at slow_cold. That
+is a change to the register, not to the drawing.

@@ -133,8 +133,8 @@ DUMMY_L = 0.5
 DEGENERATED = {"sc_deg", "sf_deg"}
 LOCAL = STORAGE | DEGENERATED | {"ncg"}
 
-# Resistors and MIM capacitors as W and L (um) with their two nets; a MIM's
-# first net is its top plate
+# Resistors and MIM capacitors as W and L (um) with their two nets. A MIM's
+# first net is its top plate.
 RESISTORS = {"xrc": (0.35, 25), "xrf": (0.35, 167)}
 MIMS = {"xcgc": (4.5, 4.5)}
 TERMINALS = {"xrc": "sc_deg vss", "xrf": "sf_deg vss", "xcgc": "gc vss"}
@@ -155,9 +155,9 @@ BAND_GAP = 0.6
 MIM_CLEARANCE = 1.6
 CAP_CLEARANCE = 1.0
 
-# Band geometry: poly resistors keep 0.48 um from the rails' taps and between
-# strips, with contact heads 2.16 um long; the capacitor's gate contact and
-# diffusion sit just above the lower rail, the MIM's landing well under capm
+# Band geometry. Poly resistors keep 0.48 um from the rails' taps and between
+# strips, and their contact heads are 2.16 um long. The capacitor's gate contact
+# and diffusion sit just above the lower rail, the MIM's landing well under capm.
 RES_CLEAR = 0.7
 RES_SPACE = 0.48
 RES_HEAD = 2.16
@@ -176,9 +176,9 @@ GLOBAL = {"vcasn", "vref", "vcasp", "vbp", "bus"}
 # Every fF on the cascode gates is charge that vcasn gives up when a register
 # turns on, and the coarse memory feels the dip while it is sampled or read.
 # The cascode-gate switch therefore sits in the analog rows between the two
-# cascodes, so that ncg is a strap along their gate contacts and a riser from
-# the PMOS; with its drivers among the en drivers, ncg carried 14 fF of wiring
-# and the gain error at slow_cold was 1.2 %.
+# cascodes, so that ncg is a strap along their gate contacts with one riser
+# from the PMOS. Among the en drivers it left 14 fF of wiring on ncg and 1.2 %
+# of gain error at slow_cold.
 TRACK_ORDER = ["x", "df", "dc", "px", "cancel"]
 PORTS = ["en", "sc", "sf", "sr", "b"]
 
@@ -508,7 +508,7 @@ class Band:
         self.polygons += [("poly", shape) for shape in poly]
         self.polygons += [("polyres", shape) for shape in gdstk.boolean(poly, heads, "not")]
 
-        # implants and markers over the whole row; psdm runs on into the rails'
+        # implants and markers over the whole row, psdm on into the rails
         right = left(fingers + 1) + w
         self.add("psdm", x + 0.2 - 0.11, right + 0.11, 0, self.height)
         self.add("npc", x + 0.2 - 0.095, right + 0.095, bottom - 0.095, top + 0.095)
@@ -539,9 +539,9 @@ class Band:
         self.add("npc", center - 0.185, center + 0.185, CAP_GATE - 0.185, CAP_GATE + 0.185)
         self.landing(gate, center, CAP_GATE)
 
-        # a vss plate on metal 1 screens the gate from the crossings; it meets
-        # vss through the contact columns, since a wide plate must keep 0.28 um
-        # from the rail's neighbours
+        # A vss plate on metal 1 screens the gate from the crossings. It meets
+        # vss through the contact columns and stays off the rail, because a wide
+        # plate must keep 0.28 um from the rail's neighbours.
         self.add("met1", x0, x0 + diff_end, y0 + 0.2, y0 + w)
         for u in (0.145, diff_end - 0.145):
             for i in range(1, count - 1, 2):
