@@ -342,12 +342,14 @@ on the extracted core against 0.18 % on the schematic (`signoff sim
 signoff/core.toml gain --corner slow_cold`, with and without `--schematic`).
 
 We took capacitors out of a copy of the extracted netlist (design runs at
-slow_cold). With no wiring capacitance at all the bench read 0.26 %, and with
-only the capacitors on the cascode gates (ncg) removed it read 0.48 %. The
-storage nets, the degenerated sources and X made little difference. ncg then
-carried 14 fF of wiring in each register, 5.9 fF of it to vss and 4.0 fF to
-vcasn, because its crossing from the cascode-gate switch among the en drivers
-down to the cascodes now ran through the band.
+slow_cold). With no wiring capacitance at all the bench read 0.26 %. Without
+the couplings of the cascode gates (ncg) to other nets it read 0.48 %, and
+without ncg's capacitance to vss alone 0.63 %. Taking out the capacitors on
+gc, gf or the degenerated sources moved it by 0.06 % at most, and those on X,
+0.8 fF to ncg among them, by 0.3 %. ncg then carried 14 fF of wiring in each
+register, 5.9 fF of it to vss and 4.0 fF to vcasn, because its crossing from
+the cascode-gate switch among the en drivers down to the cascodes now ran
+through the band.
 
 The cause lies in the register's bias. When a register turns on, its cascode
 gates charge from vcasn through the transmission gate, and vcasn dips. In the
