@@ -387,7 +387,7 @@ metal 3 riser from the PMOS, and vcasn stays in channel A, away from X, and
 crosses once. ncg's wiring fell to 6.1 fF (2.3 fF to vss, 1.2 fF to enb,
 0.7 fF to vcasn and 0.5 fF to X). Most of what is left lies within the five
 devices on the net, between their gates and contacts, so the drawing cannot
-take it much lower. A crossing 0.8 um from the MOS capacitor's gate also put
+take it much lower. A crossing 0.9 um from the MOS capacitor's gate also put
 0.37 fF from sfb on gf. The capacitor now has a vss plate on metal 1 and the
 crossings keep 1 um further away, which leaves 0.16 fF between gf and all
 phase lines together.
@@ -407,7 +407,7 @@ fs_cold     0.322              0.099      not run
 ==========  =================  =========  =====================
 
 The last column comes from design runs on copies of the extracted netlist. The
-row is missed at every corner. What is left on ncg is worth about 0.3 to
-0.5 % at typical and slow_cold, and the schematic has no margin for even 3 fF
+row is missed at every corner. What is left on ncg is worth about 0.3 % at
+typical and 0.5 % at slow_cold, and the schematic has no margin for even 3 fF
 at typical, so the coarse memory needs more drain headroom at slow_cold. That
 is a change to the register, not to the drawing.

@@ -151,7 +151,7 @@ BAND_GAP = 0.6
 
 # Other metal 3 keeps this far from a MIM's bottom plate, more than the kit's
 # 1.34 um from capm, because the crossings carry the phases. The MOS capacitor's
-# gate is gf itself: a crossing 0.8 um from it put 0.37 fF on gf.
+# gate is gf itself: a crossing 0.9 um from it put 0.37 fF on gf.
 MIM_CLEARANCE = 1.6
 CAP_CLEARANCE = 1.0
 
