@@ -51,11 +51,11 @@ xcref1 vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcref2 vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * vcasn: a weak NMOS diode at 2 uA. Each register that turns on draws about
-* 37 fC from this line into its cascode gates, so the line is kept fast
-* (gm near 10 uS) rather than heavily decoupled, and the dip is gone well
-* before the coarse sample.
+* 37 fC from this line into its cascode gates. The line carries no capacitor,
+* so the diode (gm near 10 uS) takes the dip back within a few ns. With 0.2 pF
+* of MIM here it recovered over about 40 ns, the coarse sample at slow_cold
+* still saw it, and a few fF of wiring on the cascode gates cost 0.1 % of gain.
 xmpn pn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=10 ad=0.46 as=0.46 pd=3.78 ps=3.78
 xmpnc vcasn vcasp pn vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 xmnc vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=6 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xccn vcasn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends bias_gen
