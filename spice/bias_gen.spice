@@ -50,11 +50,12 @@ xrf sf_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=42
 xcref1 vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcref2 vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* vcasn: a weak NMOS diode at 2 uA. Each register that turns on draws about
-* 37 fC from this line into its cascode gates. The line carries no capacitor,
-* so the diode (gm near 10 uS) takes the dip back within a few ns. With 0.2 pF
-* of MIM here it recovered over about 40 ns, the coarse sample at slow_cold
-* still saw it, and a few fF of wiring on the cascode gates cost 0.1 % of gain.
+* vcasn: a weak NMOS diode at 2 uA, with no capacitor on the line
+* A register that turns on shares its cascode gates' charge (about 37 fC) with
+* this line. Bare, the line dips by up to 0.5 V for a few ns but is back within
+* 3 mV when the coarse phase ends (slow_cold). With 0.2 pF of MIM the dip was
+* 75 mV, yet 12 to 26 mV were still missing at the end of the coarse phase,
+* and a few fF of wiring on the cascode gates cost 0.1 % of gain.
 xmpn pn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=10 ad=0.46 as=0.46 pd=3.78 ps=3.78
 xmpnc vcasn vcasp pn vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 xmnc vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=6 ad=0.24 as=0.24 pd=2.26 ps=2.26

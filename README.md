@@ -31,14 +31,13 @@ to transfer, so one copy iteration (two transfers) cancels most of it.
 
 | cell | file | content |
 |---|---|---|
-| s2i_register | spice/s2i_register.spice | Mc (lvt, W/L 1.5/3) and Mf (lvt, 1.5/20) under NMOS cascodes, 2.5 uA cascoded PMOS source, switches sc, sf, sr with half-width dummies, local phase drivers, bias-off hold through the cascode gates, PMOS capacitors that cancel the hold's kick on vbp and vcasp |
+| s2i_register | spice/s2i_register.spice | Mc (lvt 5/1 over 26 kohm of res_high_po, 40 fF MIM on its gate) and Mf (lvt 0.75/1 over 167 kohm, an lvt NMOS capacitor of 6.35/6.35 on its gate) under regular NMOS cascodes, 2.5 uA cascoded PMOS source, switches sc, sf, sr with half-width dummies, local phase drivers, bias-off hold through the cascode gates, PMOS capacitors that cancel the hold's kick on vbp and vcasp |
 | copy_bus | spice/copy_bus.spice | six lvt NMOS switches onto the bus, with their drivers |
-| input_cell | spice/input_cell.spice | cascoded 1:1 PMOS mirror for the 0 to 1.7 uA code current, dumped to vss between loads |
+| core | spice/core.spice, layout/core_layout.py | four registers and the bus; drawn by a gdstk script, cleared in Magic and netgen and extracted (C only) |
+| input_cell | spice/input_cell.spice | common-gate NMOS input that holds icode near 0.1 V, a standing 0.66 uA through the diode that a matched sink takes off the output again, cascoded 1:1 PMOS mirror, output dumped to vss between loads |
 | readout | spice/readout.spice | cascoded NMOS diode with a 3 uA PMOS bias, NMOS to PMOS cascode mirror into 140 kohm of res_high_po |
-| bias_gen | spice/bias_gen.spice | cascode bias lines from the 1 uA bench reference, 6.6 pF on vbp, 4 pF on vref |
-| core, bank | spice/core.spice, spice/bank.spice | four registers and the bus; the whole bank |
-| ctrl_phase | rtl/ctrl_phase.sv | one instruction (IDLE, LOAD, COPY, READ) to the 22 phase lines of a transfer |
-| bench_program, bank_cosim | rtl/bench_program.sv, rtl/bank_cosim.sv | fixed programs for the testbenches, and the d_cosim wrapper |
+| bias_gen | spice/bias_gen.spice | cascode bias lines from the 1 uA bench reference through degenerated mirrors, 6.6 pF on vbp, 4 pF on vref, whose replica runs at four times J_f |
+| bank | spice/bank.spice | the whole bank |
 | gm/ID tables | basalt/gmid.py | sweeps of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt; doc/plots/gmid.png is made by `make gmid` |
 
 Full scale (FS) is 1.7 uA, and code c stands for c/255 of it. A transfer
