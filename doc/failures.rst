@@ -411,3 +411,41 @@ row is missed at every corner. What is left on ncg is worth about 0.3 % at
 typical and 0.5 % at slow_cold, and the schematic has no margin for even 3 fF
 at typical, so the coarse memory needs more drain headroom at slow_cold. That
 is a change to the register, not to the drawing.
+
+vcasn without its capacitor
+---------------------------
+The figures of the previous section were taken at the gain deck's old
+reltol of 1e-3. Repeated at 1e-5, the schematic at slow_cold read 0.121 %
+per iteration as it stood and 0.880 % with 14 fF added on ncg in every
+register, and 0.124 % with that load and vcasn held by an ideal source (a
+probe deck only). So the load on ncg matters only through the dip of vcasn.
+We tried the line itself in design runs, all on the schematic at slow_cold
+with the 14 fF load on ncg:
+
+============================================  ===========================
+vcasn line                                    gain error, % per iteration
+============================================  ===========================
+2 uA diode, 0.2 pF MIM (as it stood)          0.880
+2 uA, 1.8 pF MIM                              0.958
+6 uA, 0.2 pF MIM                              0.013
+6 uA, 1.8 pF MIM                              0.482
+4 uA, 0.2 pF MIM                              0.120
+6 uA, no capacitor                            0.070
+4 uA, no capacitor                            0.060
+2 uA, no capacitor                            0.131
+Mc cascode 2/0.5 in place of 4/1, as it stood 1.52
+============================================  ===========================
+
+A larger capacitor makes the dip smaller but its recovery slower, and what
+the coarse sample sees is the part not yet recovered at 75 ns. With no
+capacitor the line dips by up to 0.5 V for a few ns and is back within 3 mV
+when the coarse phase ends. With the 14 fF load the bare 2 uA line read
+0.008, 0.104, 0.040 and 0.051 % at typical, fast_hot, sf_cold and fs_cold,
+and the 4 uA one 0.055, 0.043, 0.060 and 0.102 %, for 40.6 uW at typical in
+place of about 37. The 6 uA line with its capacitor was the best at
+slow_cold but took the power to 43.7 uW, too close to the 45 uW limit. The
+line is now bare at 2 uA.
+
+On the drawn core, `signoff run signoff/core.toml` on this tree then read
+0.044, 0.015, 0.107, 0.146 and 0.253 % per iteration at typical, slow_cold,
+fast_hot, sf_cold and fs_cold, all within the 0.3 % limit.
