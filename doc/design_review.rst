@@ -96,3 +96,86 @@ table.
      - medium (budget)
      - Gain budget taken as 0.25 % - abs(E0).
      - ``copy`` at codes 240 and 255 (``offset``).
+
+Review of the first circuit
+---------------------------
+
+The first landed bank was then read as a whole by a reviewer who had no part
+in it: every subcircuit and deck, the phase logic, a clean-clone CI run, the
+noise bench broken down by device, and the copy bench with its inner nodes
+plotted. The findings and what now covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - Random copy noise missed at every corner (0.249 to 0.266 % FS rms
+       against 0.15). At fs_cold the two coarse transistors' channel noise
+       was 70 % of the loop term.
+     - high
+     - Mc is lvt 5/1 over 26 kohm of res_high_po, Mf a 0.15 scale copy of
+       it, the bias mirrors are degenerated, and an lvt NMOS capacitor on
+       the fine gate sets tau_f near 110 ns. The attempts are tabled in the
+       failures notes.
+     - ``noise`` (``random_noise`` at every corner, on the extracted core),
+       whose post script prints the three largest device contributors.
+   * - L2
+     - The input cell could not load code 0 within a transfer, and the
+       pattern bench had been reordered around it.
+     - high
+     - The cell has a common-gate input that holds icode near 0.1 V and a
+       standing current that a matched sink takes off the output. The
+       pattern program reads code 0 straight after 255 again.
+     - ``pattern`` at every corner prints ``code0_residual_pct`` and
+       ``code0_early_pct``, its check one slot too early (near 100 %).
+   * - L3
+     - Frame loops reuse one meas name, and a failed meas keeps its old
+       value.
+     - medium
+     - None in the project, because signoff voids a run whose measure fails.
+     - signoff's own run checks.
+   * - L4
+     - Switch overdrive at fs_cold was 0.05 V (ld), 0.08 V (bus) and 0.10 V
+       (sc), short of 0.15 V.
+     - medium
+     - The degenerated Mc lowers the full-scale gate by 45 mV. At fs_cold
+       the loop bench now reads 0.12 V (ld), 0.14 V (bus) and 0.15 V (sc),
+       so ld and the bus switches are still short of the budget, though
+       every row passes there.
+     - ``loop`` prints ``overdrive_*_v`` at every corner.
+   * - L5
+     - vref dropped 18 mV at the first fine-gate reset after power-up and
+       took about 4 us to return.
+     - low
+     - The vref replica runs at four times J_f, so it recovers in about
+       1 us.
+     - ``gain``, ``copy`` and ``pattern`` at every corner.
+   * - L6
+     - The per-iteration gain depended on the program (one pair against two
+       interleaved pairs).
+     - medium
+     - Most of it was ngspice's gmin leaking the held coarse gate, which
+       grows with code. The larger, lower coarse gate (40 fF of MIM) cuts
+       that part to about 0.01 %. The gain deck keeps the interleaved
+       program and now runs at reltol 1e-5, because at 1e-3 its figure
+       moved by 0.1 %.
+     - ``gain`` at every corner, on the extracted core in both
+       configurations.
+
+The drawn core brought one more case of the same kind, found on the
+extracted netlist rather than at a review: a few fF of wiring on the cascode
+gates cost up to 0.8 % of gain at slow_cold through the dip of vcasn when a
+register turns on. vcasn now carries no capacitor, and the gain row on the
+extracted core is met at every corner (see the failures notes).
+
+No change since the plan alters the architecture: the phase timing, the
+switch types, the hold scheme and the block boundaries are as planned, so no
+further review of the plan was held. The degenerated memory transistors,
+the input cell's common-gate front end and the bare vcasn line are circuit
+changes inside the blocks.
