@@ -82,61 +82,62 @@ name from two variables.
 
 Results
 -------
-From ``make crossed`` on the schematic, 2026-12-20. The limits in the first
-column are the specification's rows and the plan's 0.15 V of switch
-overdrive, given for reference.
+From ``make crossed`` on this tree, 2026-12-20, with every block as a
+schematic (the crossed configuration does not take the drawn core, because
+the bias deck reads device operating points by their schematic names). The
+limits in the first column are the specification's rows and the plan's
+0.15 V of switch overdrive, given for reference.
 
 .. code-block:: text
 
    ==========================================  =============  ===============  ==============  ==============  =============  =============
    figure                                      ff_lowvdd_hot  ss_highvdd_cold  sf_highvdd_hot  fs_highvdd_hot  ss_lowrc_cold  ff_highrc_hot
    ==========================================  =============  ===============  ==============  ==============  =============  =============
-   pattern error (% FS, spec at most 3.5)      0.242          0.389            0.494           0.511           0.316          0.544
-   code 0 after 255 (% FS)                     1.25           0.934            1.09            1.39            0.703          1.45
-     of which the source's 10 Mohm             0.963          0.876            0.96            0.943           0.722          1.12
-   icode at full scale (V)                     0.112          0.106            0.112           0.109           0.0792         0.14
-   coarse loop, Mc at J_c + FS (deg, spec 45)  88.4           88.4             88.4            88.6            88.7           88.4
-   coarse loop, Mc at J_c - FS (deg, spec 45)  90             87.6             90              89.6            86.4           90
-   fine loop (deg, spec 45)                    89.7           89.7             89.7            89.7            89.5           89.7
-   highest switched node (V)                   0.675          0.737            0.667           0.731           0.763          0.672
-   overdrive sc (V, plan 0.15)                 0.392          0.49             0.763           0.537           0.13           0.75
-   overdrive sf (V, plan 0.15)                 0.475          0.569            0.846           0.626           0.208          0.834
-   overdrive bus (V, plan 0.15)                0.387          0.487            0.76            0.534           0.114          0.748
-   overdrive ld (V, plan 0.15)                 0.383          0.484            0.758           0.53            0.0955         0.746
-   overdrive rd (V, plan 0.15)                 0.406          0.507            0.778           0.555           0.147          0.765
-   vbp (V)                                     0.585          0.757            0.755           0.973           0.401          0.941
-   vcasp (V)                                   0.358          0.477            0.478           0.71            0.145          0.713
-   vcasn (V)                                   0.866          0.933            0.868           0.938           0.929          0.87
-   vref (V)                                    0.581          0.651            0.579           0.634           0.65           0.583
-   vbr (V)                                     0.585          0.757            0.755           0.973           0.401          0.941
-   least bias_gen Vds - Vdsat (V)              -0.1           0.114            0.0831          0.0391          -0.0674        0.0217
-   register source Vds - Vdsat (V)             0.0502         0.14             0.119           0.0754          0.117          0.0546
-   register cascode Vds - Vdsat (V)            0.117          0.481            0.481           0.357           0.147          0.472
-   least bias_gen device                       xmpnc          xmpn             xmpn            xmpn            xmpnc          xmpn
+   pattern error (% FS, spec at most 3.5)      0.461          0.322            0.474           0.715           0.438          0.684
+   code 0 after 255 (% FS)                     1.26           0.904            1.06            1.47            0.671          1.48
+     of which the source's 10 Mohm             0.94           0.857            0.935           0.917           0.715          1.08
+   icode at full scale (V)                     0.107          0.102            0.107           0.104           0.0778         0.132
+   coarse loop, Mc at J_c + FS (deg, spec 45)  88.9           88.9             89.1            89              88.1           89.3
+   coarse loop, Mc at J_c - FS (deg, spec 45)  90             88.3             90              89.4            88             90
+   fine loop (deg, spec 45)                    90             90               90              90              89.9           90
+   highest switched node (V)                   0.649          0.712            0.645           0.704           0.711          0.65
+   overdrive sc (V, plan 0.15)                 0.45           0.543            0.833           0.605           0.201          0.79
+   overdrive sf (V, plan 0.15)                 0.545          0.614            0.915           0.695           0.263          0.896
+   overdrive bus (V, plan 0.15)                0.446          0.54             0.83            0.602           0.192          0.788
+   overdrive ld (V, plan 0.15)                 0.442          0.537            0.828           0.599           0.184          0.785
+   overdrive rd (V, plan 0.15)                 0.41           0.51             0.782           0.559           0.152          0.769
+   vbp (V)                                     0.593          0.764            0.764           0.983           0.404          0.953
+   vcasp (V)                                   0.307          0.416            0.406           0.649           0.159          0.652
+   vcasn (V)                                   0.863          0.929            0.863           0.933           0.927          0.865
+   vref (V)                                    0.513          0.608            0.511           0.567           0.599          0.521
+   vbr (V)                                     0.593          0.764            0.764           0.983           0.404          0.953
+   least bias_gen Vds - Vdsat (V)              -0.138         0.104            0.0743          0.022           -0.109         0.0855
+   register source Vds - Vdsat (V)             0.101          0.199            0.188           0.137           0.11           0.118
+   register cascode Vds - Vdsat (V)            0.131          0.48             0.489           0.373           0.225          0.458
+   least bias_gen device                       xmpnc          xmf              xmn2            xmp0c           xmn2           xmpn
    ==========================================  =============  ===============  ==============  ==============  =============  =============
 
 Every block works at every crossed corner. The pattern bench stays within
-0.55 % FS of its 3.5 % FS row and every loop has at least 86 degrees of phase
-margin. The failures are these:
+0.72 % FS of its 3.5 % FS row, every loop has at least 88 degrees of phase
+margin, and every data switch has at least 0.15 V of overdrive (0.15 V for
+rd and 0.18 V for ld at ss_lowrc_cold, the tightest). The failures are
+these:
 
-- At ss_lowrc_cold the switches at the highest nodes have 0.10 V (ld),
-  0.11 V (bus) and 0.13 V (sc) of overdrive, short of the plan's 0.15 V. The
-  locked slow_cold corner has the same figures, because res and cap do not
-  move the operating point of these nodes.
 - In bias_gen the cascode of the vcasn feed (xmpnc) runs in triode at
-  ff_lowvdd_hot (0.10 V short of Vdsat) and at ss_lowrc_cold (0.07 V short),
-  and at ss_lowrc_cold the vcasp mirror (xmn2) sits at the edge of saturation
-  (3 mV short). The vcasn feed then loses its cascode, and at
-  ff_lowvdd_hot its source (xmpn) is 12 mV short as well. vcasn itself is
-  set by its NMOS diode and moves little (0.87 and 0.93 V). The bias deck run by hand at the locked corners shows the same at
-  slow_cold and fs_cold (xmpnc 0.07 and 0.11 V short), so the crossings add
-  no new case here.
-- The input cell sources 0.70 to 1.45 % FS one transfer after code 255 to 0,
+  ff_lowvdd_hot (0.14 V short of Vdsat), and the vcasp mirror (xmn2) at
+  ss_lowrc_cold (0.11 V short). The same deck run by hand at the locked
+  corners shows xmn2 in triode at slow_cold and sf_cold (0.13 V short) and
+  xmpnc at fs_cold (0.15 V short). vcasn is set by its NMOS diode and vcasp
+  by its PMOS diode, so both lines keep their levels, and the register's
+  source and cascode stay saturated (below), but these two bias devices do
+  not act as current sources at the cold and low-supply corners. This is
+  written down as found and not mended yet.
+- The input cell sources 0.67 to 1.48 % FS one transfer after code 255 to 0,
   more than 1 % FS at four of the six corners. Most of it is the source's
-  own 10 Mohm at the cell's input level (0.72 to 1.12 % FS). The input level
+  own 10 Mohm at the cell's input level (0.72 to 1.08 % FS). The input level
   follows res_high_po through the vg replica, so it is highest at
-  ff_highrc_hot and lowest at ss_lowrc_cold, where icode falls to 0.079 V at
+  ff_highrc_hot and lowest at ss_lowrc_cold, where icode falls to 0.078 V at
   full scale.
 
-The register's PMOS source keeps at least 0.05 V above Vdsat at every crossed
-corner (ff_lowvdd_hot is the tightest), and its cascode at least 0.12 V.
+The register's PMOS source keeps at least 0.10 V above Vdsat at every crossed
+corner (ff_lowvdd_hot is the tightest), and its cascode at least 0.13 V.
