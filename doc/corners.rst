@@ -82,7 +82,8 @@ name from two variables.
 
 Results
 -------
-From ``make crossed`` on this tree, 2026-12-20, with every block as a
+From ``make crossed`` on this tree (the phase timing with the clamp to
+vref and the early turn-on), 2026-12-20, with every block as a
 schematic (the crossed configuration does not take the drawn core, because
 the bias deck reads device operating points by their schematic names). The
 limits in the first column are the specification's rows and the plan's
@@ -93,11 +94,11 @@ limits in the first column are the specification's rows and the plan's
    ==========================================  =============  ===============  ==============  ==============  =============  =============
    figure                                      ff_lowvdd_hot  ss_highvdd_cold  sf_highvdd_hot  fs_highvdd_hot  ss_lowrc_cold  ff_highrc_hot
    ==========================================  =============  ===============  ==============  ==============  =============  =============
-   pattern error (% FS, spec at most 3.5)      0.461          0.322            0.474           0.715           0.438          0.684
+   pattern error (% FS, spec at most 3.5)      0.232          0.349            0.313           0.401           0.451          0.511
    code 0 after 255 (% FS)                     1.26           0.904            1.06            1.47            0.671          1.48
      of which the source's 10 Mohm             0.94           0.857            0.935           0.917           0.715          1.08
    icode at full scale (V)                     0.107          0.102            0.107           0.104           0.0778         0.132
-   coarse loop, Mc at J_c + FS (deg, spec 45)  88.9           88.9             89.1            89              88.1           89.3
+   coarse loop, Mc at J_c + FS (deg, spec 45)  89             88.9             89.1            89              88.1           89.3
    coarse loop, Mc at J_c - FS (deg, spec 45)  90             88.3             90              89.4            88             90
    fine loop (deg, spec 45)                    90             90               90              90              89.9           90
    highest switched node (V)                   0.649          0.712            0.645           0.704           0.711          0.65
@@ -118,7 +119,7 @@ limits in the first column are the specification's rows and the plan's
    ==========================================  =============  ===============  ==============  ==============  =============  =============
 
 Every block works at every crossed corner. The pattern bench stays within
-0.72 % FS of its 3.5 % FS row, every loop has at least 88 degrees of phase
+0.52 % FS of its 3.5 % FS row, every loop has at least 88 degrees of phase
 margin, and every data switch has at least 0.15 V of overdrive (0.15 V for
 rd and 0.18 V for ld at ss_lowrc_cold, the tightest). The failures are
 these:

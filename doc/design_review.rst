@@ -171,11 +171,127 @@ plotted. The findings and what now covers them:
 The drawn core brought one more case of the same kind, found on the
 extracted netlist rather than at a review: a few fF of wiring on the cascode
 gates cost up to 0.8 % of gain at slow_cold through the dip of vcasn when a
-register turns on. vcasn now carries no capacitor, and the gain row on the
-extracted core is met at every corner (see the failures notes).
+register turns on. vcasn now carries no capacitor (see the failures notes).
 
-No change since the plan alters the architecture: the phase timing, the
-switch types, the hold scheme and the block boundaries are as planned, so no
-further review of the plan was held. The degenerated memory transistors,
-the input cell's common-gate front end and the bare vcasn line are circuit
-changes inside the blocks.
+Review of the timing change
+---------------------------
+
+The drawn core then changed the phase timing, which is part of the plan, so
+the changed plan went to a reviewer who had no part in it and saw only the
+specification and the plan. The first version of the change held X, the bus
+and the fine gate at vref from 87.5 to 100 ns, kept the coarse phase at
+12.5 to 75 ns and used a coarse dummy of 0.75 of the switch. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - With 0.84 um sr and sf switches the clamp's time constant at fs_cold
+       is 15 to 26 ns, so 43 to 62 % of the old charge-sharing step would
+       still be on the fine gate when sr opens.
+     - high
+     - None. In design runs on the extracted core, switches twice as wide
+       moved the gain figure at slow_cold from 0.563 to 0.572 %, and a
+       clamp twice as long to 0.599 %, so the clamp's settling is not what
+       limits.
+     - ``copy`` (``offset`` at 17 codes) and ``gain`` at every corner on the
+       extracted core.
+   * - C2
+     - Switch overdrive below 0.15 V at fs_cold, and an Mc at gm/ID 12 above
+       the node ceiling.
+     - medium
+     - The Mc of the case is not the design's (lvt 5/1 over 26 kohm). The
+       short switch overdrive at fs_cold is the open part of L4.
+     - ``loop`` prints ``overdrive_*_v`` at every corner.
+   * - C3
+     - The clamp moves vref by about 0.7 mV, which recovers over 200 ns.
+     - low
+     - None needed. A vref capacitor four times larger moved the gain
+       figure by 0.016 %.
+     - ``gain`` at every corner.
+   * - C4
+     - The 0.75 dummy was a fit to the copy program at one code.
+     - medium
+     - The dummy was set again, from both programs at every corner, after
+       the second change (5/8 of the switch).
+     - ``copy`` at 17 codes and five corners, ``fpn`` (mismatch) at
+       slow_cold and fast_hot.
+   * - C5
+     - The fine phase leaves about 9 % of the coarse error, more than the
+       4.3 % that the coarse budget assumes.
+     - medium
+     - Agreed, and it is the root of both changes. tau_f cannot come down
+       without missing ``random_noise`` (the noise attempts in the failures
+       notes), so the coarse error that reaches the fine step was cut
+       instead.
+     - ``gain``, ``copy`` and ``noise`` at every corner.
+
+The interleaved gain program then read 0.563 % at slow_cold, and the timing
+moved again: a register turns on one half period before its transfer, the
+coarse phase runs to 87.5 ns, the clamp to 112.5 ns, and the coarse dummy
+is 5/8 of the switch. The plan as it then stood went to a second reviewer
+who had seen neither it nor the first review:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The early turn-on needs the next instruction by 387.5 ns, or en
+       drops for one half period between two transfers of the same
+       register.
+     - high
+     - None needed. ctrl_phase takes the next instruction at 200 ns, so en
+       at the last half period is known, and a register used in two
+       transfers in a row stays on.
+     - ``tb_ctrl_phase`` checks every line at every half period against the
+       timing table and counts glitches.
+   * - D2
+     - At 262.5 ns and tau_f near 114 ns the fine phase leaves 10 % of the
+       coarse error, and the noise budget leaves no room for a shorter
+       tau_f.
+     - medium
+     - Recorded, as C5. The gain and offset rows are judged with this
+       residual included.
+     - ``gain``, ``copy`` and ``noise`` at every corner.
+   * - D3
+     - The 5/8 dummy cancels a settling residual rather than the switch's
+       charge split, and its effect scales with the switch overdrive, which
+       differs widely between corners and codes.
+     - medium
+     - Recorded. The width was chosen on both programs at every corner, and
+       the rows judge it at every code.
+     - ``copy`` at 17 codes and five corners (with the corners' supplies),
+       ``fpn`` at slow_cold and fast_hot.
+   * - D4
+     - From the kit's threshold figures the coarse switch would have only
+       0.03 to 0.05 V of overdrive at a 0.75 V node.
+     - medium
+     - The loop bench reads the switches' overdrive from the models at each
+       corner; where it is short of 0.15 V it stays in L4.
+     - ``loop`` prints ``overdrive_*_v`` at every corner.
+   * - D5
+     - The frame window straddles 387.5 ns, where rd opens and the next
+       registers turn on.
+     - low
+     - None needed. The decks average VOUT from 300 to 385 ns of a READ.
+     - ``pattern``, ``copy`` and ``gain`` decks.
+   * - D6
+     - The plan's tau_b >= 2 us row for bias lines covers vcasn, which is a
+       bare line that must recover within 100 ns.
+     - low
+     - vcasn only drives cascode gates, so its own noise reaches X through
+       the cascodes and is counted in the noise bench's loop term with the
+       rest of bias_gen. Its recovery is what the gain figure judges.
+     - ``noise`` and ``gain`` at every corner.

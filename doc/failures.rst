@@ -449,3 +449,114 @@ line is now bare at 2 uA.
 On the drawn core, `signoff run signoff/core.toml` on this tree then read
 0.044, 0.015, 0.107, 0.146 and 0.253 % per iteration at typical, slow_cold,
 fast_hot, sf_cold and fs_cold, all within the 0.3 % limit.
+
+Bus charge at the start of the fine sample
+------------------------------------------
+The first whole run of signoff/bank.toml with the drawn core missed the
+offset row at 37 of 85 points, worst +0.48 % FS per iteration at fs_cold,
+code 224. The error grew in proportion to the code, so it was a gain error
+of the single-pair copy program of about +0.5 % per iteration, which the
+gain bench's interleaved program did not show. On the schematic core the
+same deck read +0.09 % at code 240 (typical).
+
+We cut the copy deck to three iterations and reran it on copies of the
+extracted netlist with groups of capacitors taken out (design runs from the
+run folders of `signoff sim`, typical, code 240, error A2 - A1 in % FS):
+
+=============================================  ==========
+extracted core                                 A2 - A1
+=============================================  ==========
+as drawn                                       +0.331
+coupling removed, capacitance to supplies kept +0.147
+every capacitor removed                        +0.049
+capacitors on gf of both registers removed     +0.336
+on gc removed                                  +0.374
+on ncg removed                                 +0.356
+on dc and df removed                           +0.316
+on x0 and x1 removed (7 fF each)               +0.277
+on the bus removed (31 fF, 12 fF of it to vref) +0.105
+on x0, x1 and the bus removed                  +0.030
+=============================================  ==========
+
+The plan had budgeted this: with sr opening at 87.5 ns and sf closing at
+100 ns, X floats after the coarse sample and then shares its charge with
+the fine gate. X sits at the coarse gate level, which follows the code, and
+the fine loop leaves about 9 % of that step at the end of the phase. The
+plan allowed 25 fF on X and the bus, and the drawing has 45 fF.
+
+The fix is in the timing rather than in the drawing. sf now rises at
+87.5 ns and sr falls at 100 ns, so for one half period X, the bus and the
+fine gate are all held at vref, and the fine sample starts with X and gf at
+the same level. sc still opens one half period before sf closes. That
+turned the sign of the error and showed what was left, the coarse switch's
+own charge, which the half-width dummy did not cancel. A dummy of 0.75 of
+the switch width brought it back near zero. Design runs on the extracted
+core, error per iteration in % FS at code 240 (fs_cold at code 224):
+
+==========================================  =======  =========  ========  =======  =======
+timing and coarse dummy                     typical  slow_cold  fast_hot  sf_cold  fs_cold
+==========================================  =======  =========  ========  =======  =======
+old timing, half width (copy deck, 6 it.)   +0.335   +0.411     +0.170    +0.332   +0.478
+clamp to vref, half width                   -0.268   -0.288     -0.382    -0.206   -0.099
+clamp to vref, 0.75 width                   +0.003   -0.109     -0.005    +0.005   +0.119
+==========================================  =======  =========  ========  =======  =======
+
+The last two rows are A2 - A1 from the three-iteration deck. At codes 0 and
+16 the clamp with the 0.75 dummy read -0.028 to +0.002 %. Three other
+changes were tried at slow_cold with the clamp and the half-width dummy,
+against its -0.288 %: 80 fF of MIM on gc read -0.640 %, a 5.5/5.5 fine-gate
+capacitor for a shorter tau_f -0.193 %, and sf rising on the same edge as
+sc falls -0.524 %, because X then pulls on gc before the coarse switch is
+fully off. The smaller fine-gate capacitor would also have cost noise.
+
+The gain bench then disagreed. Its program interleaves two register pairs
+at codes 16 and 240, so a register is held between its write and its next
+use, and at every other transfer two registers turn on at once. With the
+clamp and the 0.75 dummy it read 0.563 % per iteration at slow_cold on the
+extracted core, where the copy program read -0.109 %. Design runs of the
+gain deck at slow_cold on the extracted core, error per iteration in %:
+
+=====================================================  =========  ========
+change, from the clamp with the 0.75 dummy             error_pct  G
+=====================================================  =========  ========
+none                                                   0.563      0.99437
+half-width dummy                                       0.688      0.99312
+old timing (no clamp)                                  0.117      1.00117
+vref capacitor four times larger                       0.579      0.99421
+sr and sf switches twice as wide                       0.572      0.99428
+clamp 25 ns long (sr off one half period later)        0.599      0.99401
+every register's en held on (probe only)               0.412      0.99588
+100 pF on vcasn (probe only)                           0.346      0.99654
+no capacitors in the extracted core                    0.057      1.00057
+coupling capacitors removed                            0.124      0.99876
+capacitors on the bus removed                          0.205      0.99795
+coarse phase to 87.5 ns, clamp and fine phase later    0.200      0.99800
+as above, and en one half period before the transfer   0.055      0.99945
+as above with a 5/8 dummy (this tree)                  0.161      0.99839
+=====================================================  =========  ========
+
+The clamp settles well enough, since wider switches or a longer clamp
+changed nothing, and vref is not the path. What the interleaved program
+adds is the dip of vcasn when registers turn on. A larger line capacitor is
+no cure, because it slows the recovery. The dip is now given more time
+instead: a register turns on in the last half period before its transfer,
+while its bus switch is still off, and the coarse sample runs to 87.5 ns,
+100 ns after the turn-on. The clamp (100 to 112.5 ns) and the fine phase
+(262.5 ns) move with it. A coarse phase shortened to 50 ns, tried the other
+way, cost the copy program another 0.48 % at slow_cold.
+
+With the longer coarse phase the 0.75 dummy over-corrected, so we compared
+it with a 5/8 dummy on both programs (design runs on the extracted core,
+copy program A2 - A1 at code 240, 224 at fs_cold, a dash where not run):
+
+=================  ========  =========  ========  =======  =======
+% per iteration    typical   slow_cold  fast_hot  sf_cold  fs_cold
+=================  ========  =========  ========  =======  =======
+gain, 0.75 dummy   0.034     0.055      0.029     0.050    0.128
+copy, 0.75 dummy   +0.125    +0.098     +0.109    -        +0.214
+gain, 5/8 dummy    -         0.161      -         -        0.008
+copy, 5/8 dummy    -0.042    -0.016     -0.132    -0.040   +0.082
+=================  ========  =========  ========  =======  =======
+
+The offset row's 0.25 % is the tighter of the two, so the dummy is 5/8 of
+the switch width.

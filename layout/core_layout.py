@@ -49,7 +49,7 @@ SIZES = {
 
     # gate switches and their dummies
     "xssc": ("nfet_lvt", 0.84, 0.15, 1),
-    "xdsc": ("nfet_lvt", 0.42, 0.15, 1),
+    "xdsc": ("nfet_lvt", 0.525, 0.15, 1),
     "xssf": ("nfet_lvt", 0.84, 0.15, 1),
     "xdsf": ("nfet_lvt", 0.42, 0.15, 1),
     "xssr": ("nfet_lvt", 0.84, 0.15, 1),
@@ -290,7 +290,6 @@ class Row:
             head = first + l / 2 if all(storage) else 0.145 + step * storage.index(True)
         else:
             head = diff_end - 0.145 + self.pitch
-        head_y = -0.35 if below else self.head
         extent = max(diff_end, head + 0.165)
 
         def at(u):
@@ -304,6 +303,7 @@ class Row:
         count = max(1, int((finger - 0.29) / 0.34 + 1e-6) + 1)
         bottom = snap((finger - 0.17 - (count - 1) * 0.34) / 2)
         top = bottom + 0.17 + (count - 1) * 0.34 + 0.095
+        head_y = min(-0.35, snap(bottom - 0.445)) if below else self.head
         for k, net in enumerate(nets):
             u = 0.145 + k * step
             for i in range(count):

@@ -29,16 +29,19 @@ module ctrl_phase (
   localparam logic [1:0] OP_READ = 2'd3;
 
   // Half-period edges
+  // sf rises one half period before sr falls, so X and the bus are pulled to
+  // vref along with the fine gate. The fine sample then starts with X and gf
+  // at the same level, and the charge on the bus does not move gf.
   localparam logic [4:0] H_SC_ON = 5'd1;
-  localparam logic [4:0] H_SC_OFF = 5'd6;
-  localparam logic [4:0] H_SR_OFF = 5'd7;
+  localparam logic [4:0] H_SC_OFF = 5'd7;
   localparam logic [4:0] H_SF_ON = 5'd8;
+  localparam logic [4:0] H_SR_OFF = 5'd9;
   localparam logic [4:0] H_FRAME_ON = 5'd24;
   localparam logic [4:0] H_SF_OFF = 5'd30;
   localparam logic [4:0] H_LAST = 5'd31;
 
   // The next instruction is taken on the rising edge that ends this cycle
-  // (the start of h = 16). The en overlap at h = 30 and 31 depends on it.
+  // (the start of h = 16). en at h = 31 depends on it.
   localparam logic [3:0] SAMPLE_CYCLE = 4'd7;
   localparam logic [3:0] LAST_CYCLE = 4'd15;
 
@@ -100,7 +103,10 @@ module ctrl_phase (
     logic [3:0] used;
     used = now.source | now.dest;
     w = '0;
-    w.en = (h == H_LAST) ? (used & next_used) : used;
+    // A register turns on in the last half period before its transfer,
+    // because vcasn dips while its cascode gates charge, and the coarse
+    // sample must not end before the line is back.
+    w.en = (h == H_LAST) ? next_used : used;
     w.b = (h == H_LAST) ? 4'b0 : used;
     w.sr = (h < H_SR_OFF) ? now.dest : 4'b0;
     w.sc = (h >= H_SC_ON && h < H_SC_OFF) ? now.dest : 4'b0;

@@ -49,11 +49,14 @@ xmfc x ncg df vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps
 xmf df gf sf_deg vss sky130_fd_pr__nfet_01v8_lvt w=0.75 l=1 ad=0.217 as=0.217 pd=2.08 ps=2.08
 xrf sf_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=167
 
-* gate switches with half-width dummies on the storage side
+* gate switches with dummies on the storage side
 * minimum-length lvt: 0.3 V of overdrive at a 0.75 V node at 1.62 V and
 * about 0.3 fC of channel charge
 xssc x scd gc vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdsc gc scb gc vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The coarse dummy is 5/8 of the switch, not half, because the switch's
+* charge does not split evenly between gc and X. The width was set on the
+* extracted core with the copy and gain programs at every corner.
+xdsc gc scb gc vss sky130_fd_pr__nfet_01v8_lvt w=0.525 l=0.15 ad=0.15 as=0.15 pd=1.63 ps=1.63
 xssf x sfd gf vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdsf gf sfb gf vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xssr vref srd gf vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -15,8 +15,8 @@ module tb_ctrl_phase;
 
   // Edges from the timing table, in half periods from the start of a transfer
   localparam int H_SC_ON = 1;
-  localparam int H_SC_OFF = 6;
-  localparam int H_SR_OFF = 7;
+  localparam int H_SC_OFF = 7;
+  localparam int H_SR_OFF = 9;
   localparam int H_SF_ON = 8;
   localparam int H_FRAME_ON = 24;
   localparam int H_SF_OFF = 30;
@@ -206,7 +206,7 @@ module tb_ctrl_phase;
     for (int r = 0; r < 4; r++) begin
       used = now.source == r || now.dest == r;
       used_next = next.source == r || next.dest == r;
-      en_want[r] = used && (h < H_B_OFF || used_next);
+      en_want[r] = h < H_B_OFF ? used : used_next;
       b_want[r] = used && h < H_B_OFF;
       if (now.dest == r) begin
         sr_want[r] = h < H_SR_OFF;

@@ -31,12 +31,12 @@ to transfer, so one copy iteration (two transfers) cancels most of it.
 
 | cell | file | content |
 |---|---|---|
-| s2i_register | spice/s2i_register.spice | Mc (lvt 5/1 over 26 kohm of res_high_po, 40 fF MIM on its gate) and Mf (lvt 0.75/1 over 167 kohm, an lvt NMOS capacitor of 6.35/6.35 on its gate) under regular NMOS cascodes, 2.5 uA cascoded PMOS source, switches sc, sf, sr with half-width dummies, local phase drivers, bias-off hold through the cascode gates, PMOS capacitors that cancel the hold's kick on vbp and vcasp |
+| s2i_register | spice/s2i_register.spice | Mc (lvt 5/1 over 26 kohm of res_high_po, 40 fF MIM on its gate) and Mf (lvt 0.75/1 over 167 kohm, an lvt NMOS capacitor of 6.35/6.35 on its gate) under regular NMOS cascodes, 2.5 uA cascoded PMOS source, switches sc, sf, sr with dummies (0.75 of the coarse switch, half of the fine ones), local phase drivers, bias-off hold through the cascode gates, PMOS capacitors that cancel the hold's kick on vbp and vcasp |
 | copy_bus | spice/copy_bus.spice | six lvt NMOS switches onto the bus, with their drivers |
 | core | spice/core.spice, layout/core_layout.py | four registers and the bus; drawn by a gdstk script, cleared in Magic and netgen and extracted (C only) |
 | input_cell | spice/input_cell.spice | common-gate NMOS input that holds icode near 0.1 V, a standing 0.66 uA through the diode that a matched sink takes off the output again, cascoded 1:1 PMOS mirror, output dumped to vss between loads |
 | readout | spice/readout.spice | cascoded NMOS diode with a 3 uA PMOS bias, NMOS to PMOS cascode mirror into 140 kohm of res_high_po |
-| bias_gen | spice/bias_gen.spice | cascode bias lines from the 1 uA bench reference through degenerated mirrors, 6.6 pF on vbp, 4 pF on vref, whose replica runs at four times J_f |
+| bias_gen | spice/bias_gen.spice | cascode bias lines from the 1 uA bench reference through degenerated mirrors, 6.6 pF on vbp, 4 pF on vref, whose replica runs at four times J_f, and a bare 2 uA diode for vcasn |
 | bank | spice/bank.spice | the whole bank |
 | gm/ID tables | basalt/gmid.py | sweeps of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt; doc/plots/gmid.png is made by `make gmid` |
 
@@ -46,13 +46,43 @@ inverts the sign, so the benches read a register after n transfers as
 
 | phase edge | source | destination |
 |---|---|---|
-| 0 ns | en, bus switch on | en, bus switch, sr on |
+| -12.5 ns | en on, unless on already | en on, unless on already |
+| 0 ns | bus switch on | bus switch, sr on |
 | 12.5 ns | | sc on (coarse) |
-| 75 ns | | sc off |
-| 87.5 ns | | sr off |
-| 100 ns | | sf on (fine) |
+| 87.5 ns | | sc off |
+| 100 ns | | sf on while sr is still on (X and the bus held at vref) |
+| 112.5 ns | | sr off (fine, 262.5 ns) |
 | 375 ns | | sf off |
-| 387.5 ns | bus switch off | bus switch off; en drops unless used next |
+| 387.5 ns | bus switch off; en drops unless used next | the same |
+
+Two of these edges come from the drawn core (doc/failures.rst, "Bus charge
+at the start of the fine sample"). sf and sr overlap for one half period, so
+X and the bus start the fine sample at vref together with the fine gate.
+Without the overlap, the bus was left at the code-dependent coarse level and
+shared its charge with the fine gate, and the drawn core's 45 fF on X and
+the bus cost up to 0.48 % FS per iteration. A register also turns on one
+half period before its transfer, and the coarse sample ends 100 ns after
+that, because vcasn dips while the cascode gates of a register that turns
+on take their charge.
+
+## Layout
+
+![core layout](doc/plots/core_layout.png)
+
+The core (four registers and the bus switches) is drawn by one gdstk script,
+layout/core_layout.py, whose device sizes sit in one table at its top and
+follow the schematics. Each register is one slice of 53.2 um, placed four times
+by reference, with the bus end beside them, 221.6 by 31.7 um (7031 um2) in
+all. A slice has two rows of phase drivers, the NMOS analog row, the PMOS row
+and a band of passives between them (the two degeneration resistors, the
+coarse gate's MIM and the fine gate's MOS capacitor). Mc and Mf carry dummy
+gates and a guard ring each, the storage nets stay on metal 2 straps in their
+own row, and the phase lines cross on metal 3 away from them.
+
+signoff/core.toml clears the drawing in Magic and KLayout (DRC) and netgen
+(LVS), extracts it with capacitances (no resistances) and runs the gain bench
+on the extracted core inside the whole bank. signoff/bank.toml uses the same
+extracted core for every bench, with the other blocks as schematics.
 
 ## Results
 
@@ -122,7 +152,10 @@ While designing, one bench at one corner:
     make bench BENCH=gain CORNER=fast_hot
 
 `make gmid` sweeps the gm/ID tables into build/gmid and remakes
-doc/plots/gmid.png, which is committed. The whole CI run took 19 minutes
+doc/plots/gmid.png, which is committed. `make layout` draws the core into
+build/gds/core.gds (never committed), and `make layout-plot` also remakes
+doc/plots/core_layout.png. `make crossed` runs the crossed corners of
+doc/corners.rst, once and outside CI. The whole CI run took 19 minutes
 (1139 s) on 8 cores, measured on a clean clone on this machine on 2026-12-19;
 the sign-off run is 18 of them.
 
