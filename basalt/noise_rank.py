@@ -4,8 +4,8 @@ The noise deck writes the noise plot of its loop term as an ASCII raw file, with
 every device's output noise density. We integrate each device with the deck's
 own weight, 1 - cos(2 pi f T), scale it by gm_f into current, and print the
 three largest in % of full scale per transfer. Devices of an extracted netlist
-have no schematic names, so their fingers are merged by model and nets, and
-each is named by its terminals.
+have no schematic names, so their fingers and resistor parts are merged by
+model and nets, and each is named by its terminals.
 """
 
 import argparse
@@ -114,10 +114,14 @@ def extracted_devices(cells_path, subckt):
         if fields[0].lower() == ".ends":
             inside = False
             continue
-        if inside and fields[0][0] in "Xx" and len(fields) >= 6:
+        if inside and fields[0][0] in "Xx":
+            # a MOS device has four terminals before its model, a resistor three
+            model_at = next((k for k, field in enumerate(fields) if field.startswith("sky130_fd_pr__")), None)
+            if model_at is None:
+                continue
             length = next((field[2:] for field in fields if field.startswith("l=")), "?")
-            model = fields[5].replace("sky130_fd_pr__", "")
-            devices[fields[0].lower()] = (model, tuple(fields[1:5]), length)
+            model = fields[model_at].replace("sky130_fd_pr__", "")
+            devices[fields[0].lower()] = (model, tuple(fields[1:model_at]), length)
     return devices
 
 
@@ -142,7 +146,13 @@ def contributors(vectors, cells_path=None):
             else:
                 label = path
         elif RESISTOR_PART.match(name):
-            label = RESISTOR_PART.match(name).group("path")
+            path = RESISTOR_PART.match(name).group("path")
+            parts = path.split(".")
+            if len(parts) >= 2 and parts[0] == "xcore" and parts[1] in layout:
+                model, nets, length = layout[parts[1]]
+                label = f"{model} L={length}, between {nets[0]} and {nets[1]}"
+            else:
+                label = path
         elif PLAIN_RESISTOR.match(name) and not name.endswith(("_spectrum", "_total")):
             label = PLAIN_RESISTOR.match(name).group("name")
         else:

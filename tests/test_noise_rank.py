@@ -47,6 +47,13 @@ def test_extracted_fingers_merge_and_are_named_by_nets():
     assert top[2][0] == "xbias.xmn0"
 
 
+def test_extracted_resistor_parts_merge_and_are_named_by_nets():
+    top = ranked("extracted_resistor.raw", CASES / "extracted_cells.spice")
+    assert top[0][0] == "res_high_po_0p35 L=25, between vss and sc_deg"
+    assert top[0][1] == pytest.approx(share(3e-18), rel=1e-9)
+    assert top[1][0].startswith("pfet_01v8_lvt L=6, gate vbp")
+
+
 def run_folder(tmp_path, raw="schematic_first_larger.raw", log="gm_f_us = 2\n"):
     shutil.copy(CASES / raw, tmp_path / "noise_loop.raw")
     (tmp_path / "run.log").write_text(log)

@@ -58,6 +58,12 @@ def main():
         "onoise.m.xcore.x2.msky130_fd_pr__pfet_01v8_lvt": 2e-18,
         "onoise.m.xbias.xmn0.msky130_fd_pr__nfet_01v8": 0.1e-18,
     })
+    # an extracted resistor, whose body and head parts add up, above a MOS device
+    write_raw(HERE / "extracted_resistor.raw", {
+        "onoise_r.xcore.x3.x0.rbody": 2e-18,
+        "onoise_r.xcore.x3.x0.rhead": 1e-18,
+        "onoise.m.xcore.x2.msky130_fd_pr__pfet_01v8_lvt": 2e-18,
+    })
 
 
 if __name__ == "__main__":
