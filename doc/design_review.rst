@@ -145,9 +145,9 @@ plotted. The findings and what now covers them:
        (sc), short of 0.15 V.
      - medium
      - The degenerated Mc lowers the full-scale gate by 45 mV. At fs_cold
-       the loop bench now reads 0.12 V (ld), 0.14 V (bus) and 0.15 V (sc),
-       so ld and the bus switches are still short of the budget, though
-       every row passes there.
+       the loop bench on the extracted core (bank run of 2026-12-20) reads
+       0.10 V (ld), 0.12 V (bus) and 0.13 V (sc and rd), so these switches
+       are still short of the budget, though every row passes there.
      - ``loop`` prints ``overdrive_*_v`` at every corner.
    * - L5
      - vref dropped 18 mV at the first fine-gate reset after power-up and

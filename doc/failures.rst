@@ -559,4 +559,8 @@ copy, 5/8 dummy    -0.042    -0.016     -0.132    -0.040   +0.082
 =================  ========  =========  ========  =======  =======
 
 The offset row's 0.25 % is the tighter of the two, so the dummy is 5/8 of
-the switch width.
+the switch width. The whole run of signoff/bank.toml on this tree, with the
+extracted core, then read offsets of -0.191 to +0.108 % FS per iteration
+over the 17 codes and five corners (worst at fast_hot, code 255), gain
+errors of 0.017 to 0.219 % per iteration, and a fixed-pattern sigma of at
+most 0.077 % FS, so every binding row is met.

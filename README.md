@@ -4,7 +4,8 @@ basalt-copy is the analog register bank of one processing element in a
 processor-per-pixel vision array, on SKY130 (sky130A, 1.8 V devices). It holds
 four signed currents in S2I switched-current registers and copies them over a
 shared current bus, one transfer per 400 ns period of a 2.5 MHz clock, with a
-copy gain error well under 0.3 % per iteration on the schematic.
+copy gain error of at most 0.22 % per iteration at every corner on the drawn
+and extracted core.
 
 ## Block diagram
 
@@ -27,7 +28,11 @@ while the source is still connected. During the fine phase node X sits at
 Mf's gate level whatever the signal, and the source register is judged at that
 same X, so the coarse switch's charge and the output conductance drop out.
 Only the fine switch's charge is left, and it alternates in sign from transfer
-to transfer, so one copy iteration (two transfers) cancels most of it.
+to transfer, so one copy iteration (two transfers) cancels most of it. In
+practice the fine step settles to about a tenth of the coarse error in its
+262.5 ns, because its time constant is kept long for noise, so the coarse
+sample is guarded too: the coarse switch has an oversized dummy, and the
+timing keeps turn-on transients out of the coarse sample.
 
 | cell | file | content |
 |---|---|---|
@@ -86,43 +91,60 @@ extracted core for every bench, with the other blocks as schematics.
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), with
-junction areas and estimated wire loads, from `signoff run
-signoff/bank.toml` on this tree on 2026-12-19 (the run that `make check`
-repeats in CI). Each row is judged at the five locked corners (typical,
-slow_cold, fast_hot, sf_cold, fs_cold) unless it names fewer. The worst value
-over corners and codes is shown.
+The figures below come from `signoff run signoff/bank.toml` on this tree on
+2026-12-20 (the run that `make check` repeats in CI), with the core drawn
+and extracted (capacitances, no resistances) and the input cell, readout and
+bias generator as schematics with their junction areas. signoff labels these
+rows "on the schematic" because those three blocks are not drawn; the core
+in every run is the extracted one. Each row is judged at the five locked
+corners (typical, slow_cold, fast_hot, sf_cold, fs_cold) unless it names
+fewer. The worst value over corners and codes is shown.
 
 | row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
-| pattern_typical | pattern.error_pct | at most 3.5 % FS | 1.54 | typical | met |
-| pattern | pattern.error_pct | at most 3.5 % FS | 1.83 | fast_hot | met |
-| gain_error | gain.error_pct | at most 0.3 % | 0.122 | sf_cold | met |
-| gain_error_stretch | gain.error_pct | at most 0.1 % (stretch) | 0.122 | sf_cold | missed, gates nothing |
-| offset | copy.offset_pct, 17 codes | within 0.25 % FS | +0.087 | fast_hot, code 240 | met |
-| six_iterations | copy.frame_shift_pct, 17 codes | within 3.5 % FS | +0.51 | fast_hot, code 240 | met |
-| fixed_pattern | fpn.copy_error_pct, sigma of 20 samples | at most 0.15 % FS | 0.070 | fast_hot, code 255 | met |
-| random_noise | noise.copy_noise_pct (estimate) | at most 0.15 % FS rms | 0.266 | fast_hot | missed, pending |
-| hold_drift | hold.drift_pct, 50 us at 70 C | within 1 % FS | -0.52 | fast_hot, code 255 | met |
-| power | power.copy_uw | at most 45 uW | 33.0 | typical | met |
-| power_stretch | power.copy_uw | at most 25 uW (stretch) | 33.0 | typical | missed, gates nothing |
-| loop_stability | loop.phase_margin_deg | at least 45 deg | 85.2 | slow_cold | met |
+| pattern_typical | pattern.error_pct | at most 3.5 % FS | 0.49 | typical | met |
+| pattern | pattern.error_pct | at most 3.5 % FS | 0.54 | sf_cold | met |
+| gain_error | gain.error_pct | at most 0.3 % | 0.219 | fast_hot | met |
+| gain_error_stretch | gain.error_pct | at most 0.1 % (stretch) | 0.219 | fast_hot | missed, gates nothing |
+| offset | copy.offset_pct, 17 codes | within 0.25 % FS | -0.191 | fast_hot, code 255 | met |
+| six_iterations | copy.frame_shift_pct, 17 codes | within 3.5 % FS | -1.21 | fast_hot, code 255 | met |
+| fixed_pattern | fpn.copy_error_pct, sigma of 20 samples | at most 0.15 % FS | 0.077 | slow_cold, code 255 | met |
+| random_noise | noise.copy_noise_pct (estimate) | at most 0.15 % FS rms | 0.141 | fast_hot | met |
+| hold_drift | hold.drift_pct, 50 us at 70 C | within 1 % FS | -0.62 | fast_hot | met |
+| power | power.copy_uw | at most 45 uW | 38.2 | typical | met |
+| power_stretch | power.copy_uw | at most 25 uW (stretch) | 38.2 | typical | missed, gates nothing |
+| loop_stability | loop.phase_margin_deg | at least 45 deg | 88.9 | fs_cold | met |
 | model_agreement, logic_bench, logic_reset, flow_* | | | | | not built yet, pending |
 
-The noise and gain figures at the two corners that decide the next step:
+`signoff run signoff/core.toml` on the same tree ends SIGNOFF PASS: DRC
+clean in Magic and KLayout, LVS matched in netgen, the planted layout fault
+caught, and the gain row of the drawn core met at every corner (0.138,
+0.166, 0.219, 0.083 and 0.017 % per iteration at typical, slow_cold,
+fast_hot, sf_cold and fs_cold, extracted).
 
-| corner | copy_noise_pct | loop term | kT/C term | bias term | tau_f | gain error_pct |
-|---|---|---|---|---|---|---|
-| fast_hot | 0.266 | 0.183 | 0.031 | 0.027 | 48 ns | 0.056 |
-| fs_cold | 0.254 | 0.175 | 0.031 | 0.025 | 43 ns | 0.084 |
+Random copy noise per corner, from the same run (% FS rms per iteration,
+estimate):
+
+| corner | copy_noise_pct | loop term | kT/C term | bias term | tau_f |
+|---|---|---|---|---|---|
+| typical | 0.126 | 0.087 | 0.017 | 0.012 | 129 ns |
+| slow_cold | 0.114 | 0.078 | 0.016 | 0.010 | 136 ns |
+| fast_hot | 0.141 | 0.097 | 0.019 | 0.013 | 122 ns |
+| sf_cold | 0.124 | 0.085 | 0.017 | 0.011 | 122 ns |
+| fs_cold | 0.119 | 0.082 | 0.016 | 0.012 | 133 ns |
 
 Noise is an estimate: ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise bench adds, in power, the .noise of the
 fine loop at one fixed phase (weighted by 1 - cos(2 pi f T) so that what is
 slower than a transfer cancels between write and read), kT/C on the fine
-loop, and the change of vbp over one transfer. The loop term dominates
-because tau_f is only about 45 ns; see doc/failures.rst for the trade against
-fine settling.
+loop, and the change of vbp over one transfer. A post script
+(basalt/noise_rank.py) ranks the devices of the loop term: at fast_hot the
+largest are the coarse degeneration resistors of the two registers (0.038 %
+each per transfer) and the destination's Mc (0.029 %).
+
+The gain and copy decks run at reltol 1e-5, because the storage gates float
+between their samples and the per-iteration figure rests on about 100 uV of
+gate voltage; at the default 1e-3 it moved by 0.1 %.
 
 The bench that makes each figure is under benches/, one deck a row. Every
 transient deck drives the bank through the phase logic in d_cosim (Icarus),
@@ -134,7 +156,8 @@ cannot hold, so they set the phase pins with DC sources and say so.
 ## Running it
 
 The project needs, on PATH: ngspice 45 (with d_cosim and Icarus support),
-Icarus Verilog, Yosys, GNU make, python3, the sky130A PDK under PDK_ROOT, and
+Icarus Verilog, Yosys, GNU make, python3 with the packages of
+requirements.txt (gdstk draws the layout), the sky130A PDK under PDK_ROOT, and
 `signoff`, the sign-off command of this machine. Only a run whose last line
 is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
@@ -163,7 +186,23 @@ the sign-off run is 18 of them.
 
 signoff/pending lists every row not met and every part not built yet: the
 real-number register model and its bench, the self-test sequencer with its
-bench, reset test and OpenROAD flow, the error-separation package, the core
-layout, the datasheet and the four planted faults. doc/design_review.rst keeps
-the review of the plan with the run that covers each finding, and
-doc/failures.rst the design failures met so far.
+bench, reset test and OpenROAD flow, the error-separation package, the
+datasheet, and the planted faults that come with the model and the
+sequencer. Two stretch rows are missed (gain error 0.219 % against 0.1 %,
+power 38.2 uW against 25 uW); they gate nothing.
+
+Some findings are recorded and not mended, because every binding row is met
+with them:
+
+- At fs_cold the loop bench reads 0.10 V of overdrive on the load switch,
+  0.12 V on the bus switches and 0.13 V on sc and rd, short of the plan's
+  0.15 V (design review, L4 and D4).
+- Two bias_gen devices (xmn2, xmpnc) run in triode at the cold and
+  low-supply corners, locked and crossed (doc/corners.rst).
+- The fine phase leaves about a tenth of the coarse error, because tau_f
+  (122 to 136 ns) is set by the noise row, and the coarse dummy (5/8 of its
+  switch) cancels part of what is left (design review, C5, D2 and D3).
+
+doc/design_review.rst keeps the reviews of the plan and of its changes with
+the run that covers each finding, doc/failures.rst the design failures met so
+far, and doc/corners.rst the crossed corners.
