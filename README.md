@@ -178,9 +178,13 @@ While designing, one bench at one corner:
 doc/plots/gmid.png, which is committed. `make layout` draws the core into
 build/gds/core.gds (never committed), and `make layout-plot` also remakes
 doc/plots/core_layout.png. `make crossed` runs the crossed corners of
-doc/corners.rst, once and outside CI. The whole CI run took 19 minutes
-(1139 s) on 8 cores, measured on a clean clone on this machine on 2026-12-19;
-the sign-off run is 18 of them.
+doc/corners.rst, once and outside CI. The whole CI run took 75 minutes
+(4529 s) on 8 cores, measured on a clean clone on this machine on
+2026-12-20, of which the bank's benches took 69 (4137 s). The copy bench (17
+codes at five corners) and the mismatch run (20 samples of three codes at two
+corners) are most of it, on the extracted core at reltol 1e-5. That is
+within CI's 120 minutes but well over the 30 that CI aims at, and it is
+listed under the open items.
 
 ## Open items
 
@@ -199,6 +203,7 @@ with them:
   0.15 V (design review, L4 and D4).
 - Two bias_gen devices (xmn2, xmpnc) run in triode at the cold and
   low-supply corners, locked and crossed (doc/corners.rst).
+- CI takes 75 minutes on 8 cores, against an aim of 30.
 - The fine phase leaves about a tenth of the coarse error, because tau_f
   (122 to 136 ns) is set by the noise row, and the coarse dummy (5/8 of its
   switch) cancels part of what is left (design review, C5, D2 and D3).
