@@ -303,7 +303,9 @@ class Row:
         count = max(1, int((finger - 0.29) / 0.34 + 1e-6) + 1)
         bottom = snap((finger - 0.17 - (count - 1) * 0.34) / 2)
         top = bottom + 0.17 + (count - 1) * 0.34 + 0.095
-        head_y = min(-0.35, snap(bottom - 0.445)) if below else self.head
+        # a gate head below the device keeps li spacing (0.17 um) from the
+        # contacts' li, which reaches 0.095 um under the lowest contact row
+        head_y = min(-0.35, snap(bottom - 0.095 - 0.17 - 0.18)) if below else self.head
         for k, net in enumerate(nets):
             u = 0.145 + k * step
             for i in range(count):
