@@ -6,15 +6,30 @@ COSIM = build/cosim/bank_cosim.vvp
 RTL = rtl/bank_cosim.sv rtl/bench_program.sv rtl/ctrl_phase.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# bench_program numbers
+PROGRAM_copy = 1
+PROGRAM_gain = 2
+PROGRAM_hold = 3
+PROGRAM_fpn = 4
+PROGRAM_repeats = 5
+PHASES = $(foreach name,copy gain hold fpn repeats,build/phases/$(name).vec)
+
 .PHONY: all rtl gmid layout layout-plot test signoff check bench crossed clean
 
 all: rtl gmid layout
 
-rtl: $(COSIM)
+rtl: $(COSIM) $(PHASES)
 
 $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# phase lines of the bench programs, replayed by every transient deck but pattern
+build/phases/%.vec: benches/phases/record.sv rtl/bench_program.sv rtl/ctrl_phase.sv
+	mkdir -p build/phases/$*
+	iverilog -g2012 -Precord.PROG=$(PROGRAM_$*) -o build/phases/$*/record.vvp $^
+	cd build/phases/$* && vvp -n record.vvp > record.log
+	mv build/phases/$*/phases.vec $@
 
 # gm/ID tables under build/gmid, and the committed plot doc/plots/gmid.png
 gmid:

@@ -1,24 +1,14 @@
-* bank driven by its phase logic in d_cosim
-* The deck sets vdd, trst (reset release), the program bits pb0..pb2 and the
-* code waveform on icode. Slot k of the program starts at t0 + k 400 ns, with
-* t0 = trst + 462.5 ns for a release 12.5 ns before a rising clock edge.
+* bank driven by its phase lines
+* The deck sets vdd, trst (reset release), the code waveform on icode, and
+* includes phase_logic.inc (the logic in d_cosim) or phase_replay.inc (the
+* logic's phase lines replayed) for the digital lines dframe .. den0. Slot k of
+* a program starts at t0 + k 400 ns, with t0 = trst + 462.5 ns for a release
+* 12.5 ns before a rising clock edge.
 
-* phase clock, reset and program select
-vclk clk 0 pulse(0 1.8 0 0.3n 0.3n 12.2n 25n)
-vrst rstn 0 pwl(0 0 {trst} 0 {trst + 0.3n} 1.8)
-vpb0 pb0 0 {1.8 * pb0}
-vpb1 pb1 0 {1.8 * pb1}
-vpb2 pb2 0 {1.8 * pb2}
-aadc [pb2 pb1 pb0 rstn clk] [dpb2 dpb1 dpb0 drstn dclk] adc_in
-.model adc_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
-
-* logic, one input and one output vector
-* d_cosim takes the first pin of a vector as its top bit, so both vectors are
-* listed from the top bit down. The 0.3 ns delay stands for clock to output.
-alogic [dpb2 dpb1 dpb0 drstn dclk]
-+ [dframe drd dld dsr3 dsr2 dsr1 dsr0 dsf3 dsf2 dsf1 dsf0
-+ dsc3 dsc2 dsc1 dsc0 db3 db2 db1 db0 den3 den2 den1 den0] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/bank_cosim.vvp"] delay=0.3n
+* XSPICE sets trtol to 1 for a deck with 'A' devices. The analog side alone
+* sets the time step here, so the default of 7 serves and saves a third of
+* the time points.
+.option xtrtol=7
 
 * phase lines at the bank's pins, 0.3 ns edges
 aout [dframe drd dld dsr3 dsr2 dsr1 dsr0 dsf3 dsf2 dsf1 dsf0

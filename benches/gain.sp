@@ -11,7 +11,6 @@ gain: per-iteration copy gain from frames at R = 1 and R = 6, two codes
 .param code_low = 16 code_high = 240
 .param trst = 0.2125u
 .param t0 = {trst + 462.5n}
-.param pb0 = 0 pb1 = 1 pb2 = 0
 .param fs = 1.7u
 .csparam t0 = {t0}
 
@@ -19,6 +18,8 @@ vdd vdd 0 {vdd}
 .include "$ROOT/spice/core.spice"
 .include "$ROOT/spice/bank.spice"
 .include "$ROOT/benches/bank_drive.inc"
+.include "$ROOT/benches/phase_replay.inc"
+.model phases d_source(input_file="$ROOT/build/phases/gain.vec")
 
 * low code for the load in slot 2, high code from slot 3
 icode icode 0 pwl(0 {fs*code_low/255} {t0 + 3*400n} {fs*code_low/255}
@@ -28,7 +29,7 @@ icode icode 0 pwl(0 {fs*code_low/255} {t0 + 3*400n} {fs*code_low/255}
 set num_threads=1
 save v(vout)
 let tstop = t0 + 33*400n
-tran 1n $&tstop 0 1n
+tran 1n $&tstop 0 10n
 
 let frames = vector(33)
 foreach k 9 10 31 32

@@ -8,7 +8,6 @@ hold: drift of held registers with their bias off over 50 us
 
 .param trst = 0.2125u
 .param t0 = {trst + 462.5n}
-.param pb0 = 1 pb1 = 1 pb2 = 0
 .param fs = 1.7u
 .csparam t0 = {t0}
 
@@ -16,6 +15,8 @@ vdd vdd 0 {vdd}
 .include "$ROOT/spice/core.spice"
 .include "$ROOT/spice/bank.spice"
 .include "$ROOT/benches/bank_drive.inc"
+.include "$ROOT/benches/phase_replay.inc"
+.model phases d_source(input_file="$ROOT/build/phases/hold.vec")
 
 * 255 for slot 4, 0 for the load in slot 6, 255 for the load in slot 8
 icode icode 0 pwl(0 {fs} {t0 + 5*400n} {fs} {t0 + 5*400n + 10n} 0
@@ -25,7 +26,7 @@ icode icode 0 pwl(0 {fs} {t0 + 5*400n} {fs} {t0 + 5*400n + 10n} 0
 set num_threads=1
 save v(vout)
 let tstop = t0 + 136*400n
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 10n
 
 let frames = vector(136)
 foreach k 2 4 9 10 134 135

@@ -25,6 +25,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 .include "$ROOT/spice/core.spice"
 .include "$ROOT/spice/bank.spice"
 .include "$ROOT/benches/bank_drive.inc"
+.include "$ROOT/benches/phase_logic.inc"
 
 * code current: 255 from slot 3, a from 6, b from 9, c from 12, d from 16
 icode icode 0 pwl(0 0
@@ -38,7 +39,7 @@ icode icode 0 pwl(0 0
 set num_threads=1
 save v(vout) v(icode)
 let tstop = t0 + 23*400n
-tran 1n $&tstop 0 1n
+tran 1n $&tstop 0 10n
 
 * frame of slot k: VOUT over 300..385 ns of the transfer
 let frames = vector(23)

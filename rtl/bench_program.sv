@@ -24,6 +24,8 @@ module bench_program (
   localparam logic [2:0] PROG_COPY = 3'd1;
   localparam logic [2:0] PROG_GAIN = 3'd2;
   localparam logic [2:0] PROG_HOLD = 3'd3;
+  localparam logic [2:0] PROG_FPN = 3'd4;
+  localparam logic [2:0] PROG_REPEATS = 3'd5;
 
   // ctrl_phase samples on the edge leaving cycle 7
   localparam logic [3:0] STEP_CYCLE = 4'd8;
@@ -61,7 +63,7 @@ module bench_program (
 
   // Program table. The trailing numbers are the program slots (transfers after
   // the start) that each entry covers, which the SPICE decks use for timing.
-  function automatic entry_t program_entry(input logic [2:0] number, input logic [5:0] index);
+  function automatic entry_t program_entry(input logic [2:0] number, input logic [6:0] index);
     entry_t e;
     e = stop();
     case (number)
@@ -94,32 +96,25 @@ module bench_program (
 
       PROG_COPY:
         case (index)
-          6'd0: e = idle(2);                     // 0-1
-          6'd1: e = read(NOTHING);               // 2     V0
-          6'd2: e = idle(1);                     // 3
-          6'd3: e = read(INPUT_CELL);            // 4     code 255
-          6'd4: e = idle(2);                     // 5-6   code settles
-          6'd5: e = load(0);                     // 7
-          6'd6: e = read(0);                     // 8     frame B
-          6'd7: e = copy(0, 1);                  // 9
-          6'd8: e = copy(1, 0);                  // 10
-          6'd9: e = read(0);                     // 11    frame A1
-          6'd10: e = copy(0, 1);                 // 12
-          6'd11: e = copy(1, 0);                 // 13
-          6'd12: e = read(0);                    // 14    frame A2
-          6'd13: e = copy(0, 1);                 // 15
-          6'd14: e = copy(1, 0);                 // 16
-          6'd15: e = read(0);                    // 17    frame A3
-          6'd16: e = copy(0, 1);                 // 18
-          6'd17: e = copy(1, 0);                 // 19
-          6'd18: e = read(0);                    // 20    frame A4
-          6'd19: e = copy(0, 1);                 // 21
-          6'd20: e = copy(1, 0);                 // 22
-          6'd21: e = read(0);                    // 23    frame A5
-          6'd22: e = copy(0, 1);                 // 24
-          6'd23: e = copy(1, 0);                 // 25
-          6'd24: e = read(0);                    // 26    frame A6
-          default: e = stop();                   // 27-
+          6'd0: e = read(INPUT_CELL);            // 0     code 255
+          6'd1: e = read(NOTHING);               // 1     V0, code settles
+          6'd2: e = load(0);                     // 2
+          6'd3: e = read(0);                     // 3     frame B
+          6'd4: e = copy(0, 1);                  // 4     iteration 1
+          6'd5: e = copy(1, 0);                  // 5
+          6'd6: e = read(0);                     // 6     frame A1
+          6'd7: e = copy(0, 1);                  // 7     iteration 2
+          6'd8: e = copy(1, 0);                  // 8
+          6'd9: e = copy(0, 1);                  // 9     iteration 3
+          6'd10: e = copy(1, 0);                 // 10
+          6'd11: e = copy(0, 1);                 // 11    iteration 4
+          6'd12: e = copy(1, 0);                 // 12
+          6'd13: e = copy(0, 1);                 // 13    iteration 5
+          6'd14: e = copy(1, 0);                 // 14
+          6'd15: e = copy(0, 1);                 // 15    iteration 6
+          6'd16: e = copy(1, 0);                 // 16
+          6'd17: e = read(0);                    // 17    frame A6
+          default: e = stop();                   // 18-
         endcase
 
       PROG_GAIN:
@@ -177,13 +172,46 @@ module bench_program (
           default: e = stop();                   // 136-
         endcase
 
+      PROG_FPN:
+        case (index)
+          6'd0: e = read(INPUT_CELL);            // 0     code 255
+          6'd1: e = read(NOTHING);               // 1     V0, code settles
+          6'd2: e = load(0);                     // 2
+          6'd3: e = copy(0, 1);                  // 3     iteration 1
+          6'd4: e = copy(1, 0);                  // 4
+          6'd5: e = read(0);                     // 5     frame A1
+          6'd6: e = copy(0, 1);                  // 6     iteration 2
+          6'd7: e = copy(1, 0);                  // 7
+          6'd8: e = read(0);                     // 8     frame A2
+          default: e = stop();                   // 9-
+        endcase
+
+      // Frame pairs at R = 1 and R = 6 at five codes in a row, the self-test
+      // sequencer's program: load, frame B, R iterations, frame A
+      PROG_REPEATS:
+        if (index == 7'd0) e = read(INPUT_CELL); // 0     code 255
+        else if (index == 7'd1) e = read(NOTHING); // 1   V0, first code settles
+        else if (index < 7'd102)
+          case ((index - 7'd2) % 7'd20)          // 2 + 20k ...
+            7'd0: e = load(0);                   //       code k
+            7'd1: e = read(0);                   //       frame B, R = 1
+            7'd2: e = copy(0, 1);
+            7'd3: e = copy(1, 0);
+            7'd4: e = read(0);                   //       frame A, R = 1
+            7'd5: e = load(0);
+            7'd6: e = read(0);                   //       frame B, R = 6
+            7'd19: e = read(0);                  //       frame A, R = 6, next code settles
+            default:
+              e = ((index - 7'd2) % 7'd20) % 7'd2 == 7'd1 ? copy(0, 1) : copy(1, 0);
+          endcase
+
       default: e = stop();
     endcase
     return e;
   endfunction
 
   // Sequencing
-  logic [5:0] index;
+  logic [6:0] index;
   logic [7:0] repeats;
   entry_t entry;
 
@@ -195,7 +223,7 @@ module bench_program (
       repeats <= '0;
     end else if (slot == STEP_CYCLE && entry.count != 8'd0) begin
       if (repeats + 8'd1 >= entry.count) begin
-        index <= index + 6'd1;
+        index <= index + 7'd1;
         repeats <= '0;
       end else begin
         repeats <= repeats + 8'd1;

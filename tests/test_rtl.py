@@ -77,5 +77,5 @@ def test_cosim_smoke_deck(tmp_path):
     assert values["t0"] == pytest.approx(1475.3e-9, abs=0.05e-9)
     # en rises in the last half period before its transfer, sc one half period into it
     assert values["t_sc0"] - values["t_en0"] == pytest.approx(25e-9, abs=0.05e-9)
-    assert values["t_en0"] - values["t_rd"] == pytest.approx(1987.5e-9, abs=0.05e-9)
+    assert values["t_en0"] - values["t_rd"] == pytest.approx(787.5e-9, abs=0.05e-9)
     assert values["t_frame"] - values["t_rd"] == pytest.approx(300e-9, abs=0.05e-9)

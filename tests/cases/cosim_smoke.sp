@@ -41,8 +41,8 @@ meas tran t_rd when v(rd)=0.9 rise=1
 meas tran t_en0 when v(en0)=0.9 rise=1
 meas tran t_sc0 when v(sc0)=0.9 rise=1
 meas tran t_frame when v(frame)=0.9 rise=1
-* Program 1 reads V0 in slot 2 and issues LOAD r0 in slot 7
-let t0 = t_rd - 800n
+* Program 1 reads the input cell in slot 0 and issues LOAD r0 in slot 2
+let t0 = t_rd
 print t_rd t_en0 t_sc0 t_frame t0
 quit
 .endc

@@ -383,9 +383,10 @@ module tb_ctrl_phase;
         read(0); read(1); read(2); read(3);
       end
       1: begin
-        idle(2); read(5); idle(1); read(4); idle(2); load(0); read(0);
-        repeat (6) begin
-          copy(0, 1); copy(1, 0); read(0);
+        read(4); read(5); load(0); read(0);
+        for (int iteration = 1; iteration <= 6; iteration++) begin
+          copy(0, 1); copy(1, 0);
+          if (iteration == 1 || iteration == 6) read(0);
         end
       end
       2: begin
@@ -400,6 +401,23 @@ module tb_ctrl_phase;
       3: begin
         idle(2); read(5); idle(1); read(4); idle(1); load(0); idle(1); load(2);
         read(0); read(2); idle(123); read(0); read(2);
+      end
+      4: begin
+        read(4); read(5); load(0);
+        repeat (2) begin
+          copy(0, 1); copy(1, 0); read(0);
+        end
+      end
+      5: begin
+        read(4); read(5);
+        repeat (5)
+          for (int repeats = 1; repeats <= 6; repeats += 5) begin
+            load(0); read(0);
+            repeat (repeats) begin
+              copy(0, 1); copy(1, 0);
+            end
+            read(0);
+          end
       end
       default: ;
     endcase
@@ -472,7 +490,9 @@ module tb_ctrl_phase;
     run_program(1, "COPY");
     run_program(2, "GAIN");
     run_program(3, "HOLD");
-    run_program(4, "IDLE");
+    run_program(4, "FPN");
+    run_program(5, "REPEATS");
+    run_program(6, "unused program number");
     run_program(7, "unused program number");
 
     close_unit();

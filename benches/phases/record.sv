@@ -1,0 +1,88 @@
+`timescale 1ns / 1ps
+
+// Records the phase lines of one bench program as a d_source vector file. The
+// clock, reset and output delay are those of the d_cosim drive: clock edges
+// at 0.16 ns + k 12.5 ns, reset released at 212.5 ns, outputs 0.3 ns after
+// the edge that moves them.
+module record;
+  parameter integer PROG = 1;
+  parameter real STOP_NS = 60000.0;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic [1:0] op;
+  logic [2:0] src;
+  logic [2:0] dst;
+  logic go;
+  logic [3:0] slot;
+  logic [3:0] en, b, sc, sf, sr;
+  logic ld, rd, frame;
+
+  initial begin
+    #0.16;
+    forever begin
+      clk = 1'b1;
+      #12.5;
+      clk = 1'b0;
+      #12.5;
+    end
+  end
+
+  initial #212.5 rst_n = 1'b1;
+
+  bench_program program_driver (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .prog (PROG[2:0]),
+      .slot (slot),
+      .op   (op),
+      .src  (src),
+      .dst  (dst),
+      .go   (go)
+  );
+
+  ctrl_phase sequencer (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .op   (op),
+      .src  (src),
+      .dst  (dst),
+      .go   (go),
+      .en   (en),
+      .b    (b),
+      .sc   (sc),
+      .sf   (sf),
+      .sr   (sr),
+      .ld   (ld),
+      .rd   (rd),
+      .frame(frame),
+      .slot (slot)
+  );
+
+  // Same bit order as the d_cosim output vector
+  logic [22:0] lines;
+  logic [22:0] written;
+  assign lines = {frame, rd, ld, sr, sf, sc, b, en};
+
+  integer fd;
+
+  task automatic put(input real time_ns, input logic [22:0] value);
+    $fwrite(fd, "%.4fe-9", time_ns);
+    for (int i = 22; i >= 0; i--) $fwrite(fd, "%s", value[i] ? " 1s" : " 0s");
+    $fwrite(fd, "\n");
+    written = value;
+  endtask
+
+  initial begin
+    fd = $fopen("phases.vec", "w");
+    $fdisplay(fd, "* phase lines of bench program %0d, written by benches/phases/record.sv", PROG);
+    put(0.0, '0);
+    #(STOP_NS);
+    $fclose(fd);
+    $finish;
+  end
+
+  always @(lines)
+    if (!$isunknown(lines) && lines != written) put($realtime + 0.3, lines);
+
+endmodule
