@@ -1,0 +1,82 @@
+"""Model parameters from transistor frames, on frames with known answers."""
+
+import pytest
+
+from basalt import model_fit
+
+
+def frames_log(gain, offsets, loaded=None):
+    """Frame pairs at R = 1 and R = 6 of A_R = G^R B + S_R E0(c)."""
+    lines = []
+    for code, e in offsets.items():
+        b = loaded(code) if loaded else code / 2.55
+        a = {count: gain ** count * b + e * sum(gain ** y for y in range(count))
+             for count in (1, 6)}
+        lines.append(f"frames code {code} b1 {b:.8f} a1 {a[1]:.8f} b6 {b:.8f} a6 {a[6]:.8f}")
+    return "\n".join(lines) + "\n"
+
+
+def test_iteration_map_recovers_gain_and_offsets():
+    # codes 0 to 255 are not quite symmetric about 128, so a trace of the
+    # offsets' curve counts as gain
+    offsets = {0: 0.05, 64: -0.02, 128: -0.06, 192: -0.02, 255: 0.05}
+    gain, fitted = model_fit.iteration_map(model_fit.read_frames(frames_log(0.9972, offsets)))
+    assert gain == pytest.approx(0.9972, abs=1e-5)
+    for code, e in offsets.items():
+        assert fitted[code] == pytest.approx(e, abs=1e-3)
+
+
+def test_a_factor_of_two_in_the_gain_error_shows():
+    offsets = {0: 0.0, 128: 0.0, 255: 0.0}
+    gain, _ = model_fit.iteration_map(model_fit.read_frames(frames_log(0.996, offsets)))
+    assert (1 - gain) == pytest.approx(0.004, rel=0.01)
+    assert (1 - gain) != pytest.approx(0.002, rel=0.3)
+
+
+def test_repeat_gain_ignores_a_shared_offset_and_the_order_of_codes():
+    offsets = {0: 0.2, 64: 0.2, 128: 0.2, 192: 0.2, 255: 0.2}
+    frames = model_fit.read_frames(frames_log(0.9985, offsets))
+    assert model_fit.repeat_gain(frames) == pytest.approx(0.9985, abs=1e-7)
+    reordered = dict(reversed(list(frames.items())))
+    assert model_fit.repeat_gain(reordered) == pytest.approx(0.9985, abs=1e-7)
+
+
+def test_repeat_gain_sees_gain_above_and_below_one():
+    for gain in (0.997, 1.002):
+        frames = model_fit.read_frames(frames_log(gain, {0: 0.0, 128: 0.01, 255: 0.0}))
+        assert model_fit.repeat_gain(frames) == pytest.approx(gain, abs=2e-5)
+
+
+def test_repeat_gain_inverts_with_frames_a_and_b_swapped():
+    frames = model_fit.read_frames(frames_log(0.997, {0: 0.0, 128: 0.0, 255: 0.0}))
+    swapped = {code: {count: (a, b) for count, (b, a) in pairs.items()}
+               for code, pairs in frames.items()}
+    assert model_fit.repeat_gain(swapped) == pytest.approx(1 / 0.997, abs=1e-6)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "frames code 0 b1 0 a1 0 b6 0 a6 0\nframes code 128 b1 50 a1 50 b6 50 a6 50\n",
+    ("frames code 0 b1 0 a1 0 b6 0 a6 0\nframes code 128 b1 50 a1 nan b6 50 a6 50\n"
+     "frames code 255 b1 100 a1 100 b6 100 a6 100\n"),
+    ("frames code 0 b1 0 a1 0 b6 0 a6 0\nframes code 0 b1 0 a1 0 b6 0 a6 0\n"
+     "frames code 255 b1 100 a1 100 b6 100 a6 inf\n"),
+    "frames code 0 b1 0 a1 0\nframes code 128 b1 50 a1 50\nframes code 255 b1 100 a1 100\n",
+])
+def test_short_or_garbled_frames_are_refused(log):
+    with pytest.raises(model_fit.FitError):
+        model_fit.read_frames(log)
+
+
+def test_frames_at_one_level_are_refused():
+    frames = {code: {1: (50.0 + code / 1000, 50.0), 6: (50.0, 50.0)} for code in (0, 128, 255)}
+    with pytest.raises(model_fit.FitError):
+        model_fit.iteration_map(frames)
+
+
+def test_parameter_file_lists_every_code():
+    text = model_fit.parameter_file(0.998, {0: 0.01, 255: -0.02}, 0.07, 0.12, seed=3)
+    assert "offset_points 2\n" in text
+    assert "offset_code 0 255\n" in text
+    assert "offset_pct 0.010000 -0.020000\n" in text
+    assert text.startswith("# ")
