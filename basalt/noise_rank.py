@@ -125,6 +125,16 @@ def extracted_devices(cells_path, subckt):
     return devices
 
 
+def layout_label(device):
+    """A drawn device by its model and nets: a MOS has four terminals, a resistor three."""
+    model, nets, length = device
+    if len(nets) >= 4:
+        # the extractor may swap drain and source between fingers of one device
+        channel = sorted((nets[0], nets[2]))
+        return f"{model} L={length}, gate {nets[1]}, between {channel[0]} and {channel[1]}"
+    return f"{model} L={length}, between {nets[0]} and {nets[1]}"
+
+
 def contributors(vectors, cells_path=None):
     """Weighted noise power per device, fingers of extracted devices merged."""
     if "frequency" not in vectors:
@@ -140,19 +150,12 @@ def contributors(vectors, cells_path=None):
         if match:
             path = match.group("path")
             instance, _, local = path.rpartition(".")
-            if instance == "xcore" and local in layout:
-                model, nets, length = layout[local]
-                label = f"{model} L={length}, gate {nets[1]}, between {nets[0]} and {nets[2]}"
-            else:
-                label = path
+            label = layout_label(layout[local]) if instance == "xcore" and local in layout else path
         elif RESISTOR_PART.match(name):
             path = RESISTOR_PART.match(name).group("path")
             parts = path.split(".")
-            if len(parts) >= 2 and parts[0] == "xcore" and parts[1] in layout:
-                model, nets, length = layout[parts[1]]
-                label = f"{model} L={length}, between {nets[0]} and {nets[1]}"
-            else:
-                label = path
+            in_layout = len(parts) >= 2 and parts[0] == "xcore" and parts[1] in layout
+            label = layout_label(layout[parts[1]]) if in_layout else path
         elif PLAIN_RESISTOR.match(name) and not name.endswith(("_spectrum", "_total")):
             label = PLAIN_RESISTOR.match(name).group("name")
         else:

@@ -96,3 +96,10 @@ def test_cut_short_fails(tmp_path):
 def test_plot_without_devices_fails():
     with pytest.raises(noise_rank.RankError):
         noise_rank.contributors({"frequency": [1.0, 2.0], "onoise_spectrum": [1.0, 1.0]})
+
+
+def test_fingers_with_drain_and_source_swapped_share_a_label():
+    one = noise_rank.layout_label(("nfet_01v8_lvt", ("xreg1_dc", "xreg1_gc", "xreg1_sc_deg", "vss"), "1"))
+    other = noise_rank.layout_label(("nfet_01v8_lvt", ("xreg1_sc_deg", "xreg1_gc", "xreg1_dc", "vss"), "1"))
+    assert one == other
+    assert noise_rank.layout_label(("nfet_01v8_lvt", ("xreg1_dc", "xreg1_gf", "xreg1_sc_deg", "vss"), "1")) != one
