@@ -10,8 +10,8 @@
 // G_t = sqrt(G) and E0_t(c) = E0(c) / (1 + G_t), so that one iteration (two
 // transfers, Y <- X and X <- Y) has the per-iteration gain G and offset E0(c)
 // that the transistors show. c is the code of l_src. delta is a fixed draw for
-// each element and register, eps a fresh draw for every transfer, both from
-// seeded generators; their per-transfer sigmas are the per-iteration figures
+// each element and register, eps a fresh draw for every transfer, each from
+// one seeded generator; their per-transfer sigmas are the per-iteration figures
 // over sqrt(1 + G). The phase lines come from ctrl_phase: a register stores
 // when its sf falls, from the input cell if ld is high, otherwise from the
 // register whose bus switch is on, and a frame is taken when frame rises.
@@ -133,7 +133,8 @@ module copy_array #(
   // State, register r of element e at e * 4 + r
   real level[0:4*ELEMENTS-1];
   real delta[0:4*ELEMENTS-1];
-  integer seed[0:4*ELEMENTS-1];
+  integer mismatch_state;
+  integer noise_state;
   logic [3:0] inverted;
 
   real frame_pct[0:ELEMENTS-1];
@@ -146,28 +147,23 @@ module copy_array #(
            + params.sigma_eps_t * normal;
   endfunction
 
-  // Unit normal draw from register k's generator, at a resolution of 1e-6
-  task automatic draw(input integer k, output real normal);
-    integer state;
-    state = seed[k];
-    normal = $dist_normal(state, 0, 1000000) / 1.0e6;
-    seed[k] = state;
-  endtask
+  // Unit normal draws at a resolution of 1e-6. One generator serves the whole
+  // array, because generators started from neighbouring seeds give
+  // correlated draws (0.76 for the sigma of the first draws of 1024 of them).
+  `define UNIT_NORMAL(state) ($dist_normal(state, 0, 1000000) / 1.0e6)
 
   initial begin : start
     integer k;
-    real normal;
     frames_taken = 0;
     misuse_count = 0;
     inverted = 4'b0;
     for (k = 0; k < 4 * ELEMENTS; k = k + 1) level[k] = 0.0;
     // after copy_parameters has read its file
     #1;
-    for (k = 0; k < 4 * ELEMENTS; k = k + 1) begin
-      seed[k] = 1 + k + 4096 * params.seed;
-      draw(k, normal);
-      delta[k] = params.sigma_delta_t * normal;
-    end
+    mismatch_state = 2 * params.seed;
+    noise_state = 2 * params.seed + 1;
+    for (k = 0; k < 4 * ELEMENTS; k = k + 1)
+      delta[k] = params.sigma_delta_t * `UNIT_NORMAL(mismatch_state);
   end
 
   // A destination stays off the bus from sr on until its bus switch opens
@@ -197,13 +193,11 @@ module copy_array #(
   task automatic store(input integer r);
     integer e;
     real l_src;
-    real normal;
     for (e = 0; e < ELEMENTS; e = e + 1) begin
       if (source_of[r] == INPUT_CELL) l_src = code * 100.0 / 255.0;
       else if (source_of[r] == NOTHING) l_src = 0.0;
       else l_src = level[4*e+source_of[r]];
-      draw(4 * e + r, normal);
-      level[4*e+r] = transfer(l_src, delta[4*e+r], normal);
+      level[4*e+r] = transfer(l_src, delta[4*e+r], `UNIT_NORMAL(noise_state));
     end
     // the input cell reads inverted, like a register after an even count
     inverted[r] = (source_of[r] < 4) ? ~inverted[source_of[r]] : 1'b0;
