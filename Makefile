@@ -14,7 +14,7 @@ PROGRAM_fpn = 4
 PROGRAM_repeats = 5
 PHASES = $(foreach name,copy gain hold fpn repeats,build/phases/$(name).vec)
 
-.PHONY: all rtl gmid layout layout-plot test signoff check bench crossed clean
+.PHONY: all rtl gmid layout layout-plot datasheet-plots test signoff check bench crossed clean
 
 all: rtl gmid layout
 
@@ -43,6 +43,11 @@ layout:
 
 layout-plot:
 	$(PYTHON) layout/core_layout.py --out build/gds/core.gds --png doc/plots/core_layout.png
+
+# the datasheet's plots from a whole run of signoff/bank.toml (make signoff)
+RUN ?= build/signoff/bank
+datasheet-plots:
+	$(PYTHON) doc/plots/datasheet.py $(RUN)
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

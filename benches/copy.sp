@@ -6,9 +6,9 @@ copy: frames B, A1 and A6 of one register copied six times at one code
 
 * The storage gates float between their samples, so a per-iteration figure of
 * 0.1 % rests on about 100 uV of gate voltage. At the default reltol of 1e-3
-* the figure moved by 0.1 %. At code 128, typical, 1e-5 with steps up to
-* 10 ns reads the offset 0.006 % and the frame shift 0.04 % above a run at
-* 1e-6 with steps up to 0.2 ns.
+* the figure moved by 0.1 %, and at 1e-4 by 0.04 %. At code 128, typical,
+* this deck reads the offset 0.013 % FS and the frame shift 0.07 % FS above a
+* run at reltol 1e-6 with steps up to 0.2 ns.
 .option reltol=1e-5
 
 .param code = 128
@@ -31,7 +31,7 @@ icode icode 0 pwl(0 {fs} {t0 + 400n} {fs} {t0 + 400n + 10n} {fs*code/255})
 set num_threads=1
 save v(vout)
 let tstop = t0 + 18*400n
-tran 1n $&tstop 0 10n
+tran 1n $&tstop 0 50n
 
 let frames = vector(18)
 foreach k 0 1 3 6 17

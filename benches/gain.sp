@@ -29,7 +29,7 @@ icode icode 0 pwl(0 {fs*code_low/255} {t0 + 3*400n} {fs*code_low/255}
 set num_threads=1
 save v(vout)
 let tstop = t0 + 33*400n
-tran 1n $&tstop 0 10n
+tran 1n $&tstop 0 50n
 
 let frames = vector(33)
 foreach k 9 10 31 32

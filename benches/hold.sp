@@ -26,7 +26,7 @@ icode icode 0 pwl(0 {fs} {t0 + 5*400n} {fs} {t0 + 5*400n + 10n} 0
 set num_threads=1
 save v(vout)
 let tstop = t0 + 136*400n
-tran 1n $&tstop 0 10n
+tran 1n $&tstop 0 50n
 
 let frames = vector(136)
 foreach k 2 4 9 10 134 135

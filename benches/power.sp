@@ -21,7 +21,7 @@ icode icode 0 pwl(0 {fs} {t0 + 400n} {fs} {t0 + 400n + 10n} {fs*code/255})
 set num_threads=1
 save vdd#branch v(vdd)
 let tstop = t0 + 13*400n
-tran 1n $&tstop 0 10n
+tran 1n $&tstop 0 50n
 let ta = t0 + 7*400n
 let tb = t0 + 13*400n
 let p = -v(vdd) * vdd#branch

@@ -31,7 +31,7 @@ icode icode 0 pwl(0 {fs}
 set num_threads=1
 save v(vout)
 let tstop = t0 + 102*400n
-tran 1n $&tstop 0 10n
+tran 1n $&tstop 0 50n
 
 let frames = vector(102)
 foreach k 0 1 3 6 8 21 23 26 28 41 43 46 48 61 63 66 68 81 83 86 88 101
