@@ -295,3 +295,108 @@ who had seen neither it nor the first review:
        the cascodes and is counted in the noise bench's loop term with the
        rest of bias_gen. Its recovery is what the gain figure judges.
      - ``noise`` and ``gain`` at every corner.
+
+Review of the benches, the model and the sequencer
+--------------------------------------------------
+
+The sign-off run took about 530 CPU-minutes, far over what a CI run on a
+small machine can hold, and the remaining parts of the plan (register model,
+its bench, the self-test sequencer) were still to be built. The changed plan
+went to a reviewer who had no part in it and saw only the specification, the
+locked limits and the plan. In short, the change is: every transient deck but
+``pattern`` replays the phase lines recorded from the same RTL (a d_source
+vector file) in place of running the logic in d_cosim behind an analog clock,
+whose edges cost half of all time points; the copy, fpn and power programs
+lose their idle and intermediate read transfers; the model bench and the
+sequencer are added. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The model's gain came from a least-squares slope over five codes at
+       R = 1, the transistors' from a chord between codes 16 and 240 at
+       R = 1 and 6. An offset bent at one end of the range (for example
+       -0.15 % FS at code 0 only) moves the two estimators apart by 0.1 %,
+       so the row could fail on a perfect model, or hide a gain error in it.
+     - high
+     - One deck now runs the sequencer's program at R = 1 and R = 6 at the
+       same five codes. The model takes its gain and offsets from the R = 1
+       pairs, and the transistors' gain is the ratio of the least-squares
+       slopes at R = 6 and R = 1 over the same codes, which is the
+       error separation's convention (the part linear in the signal). Only
+       the interpolation of E0 between the five codes, where the error
+       separation fits 17, is left between them.
+     - ``model`` at every corner; ``tests/test_model_fit.py``.
+   * - E2
+     - With R replaced by the gain-adjusted count alone, equation (11) still
+       holds the gain error: E0 + (G - 1) B. The copy bench's (A6 - A1)/5
+       does too, so the offset row at code 255 caps the gain error near
+       0.25 %.
+     - medium
+     - The error separation also removes (G^R - G) times the mean frame B
+       before it divides, so its E0 is free of gain (the planted sets with
+       G = 0.93 check it). The offset row keeps the specification's
+       definition, gain included, as the first review's R9 already says.
+     - ``tests/test_errsep.py``; ``copy`` at 17 codes.
+   * - E3
+     - The live logic's clock had 4 ns ramps, so its edges came about 2 ns
+       later than the recordings and moved with the time step, and nothing
+       compared a recording with the live logic.
+     - medium
+     - The pattern bench's clock is back to 0.3 ns ramps; it starts 8.5
+       periods before the reset release. A test records the copy program
+       and runs the same program live in d_cosim: every edge of the 23
+       lines agrees, the live ones 0 to 0.2 ns late (the adc_bridge passes
+       the clock's crossing on at the next time point).
+     - ``tests/test_replay.py``.
+   * - E4
+     - The dac_bridges drive the phase pins with ideal 0.3 ns ramps and no
+       source impedance.
+     - medium
+     - None needed. The phase pins drive the bank's own drivers (the local
+       inverters in each register and in the bus), which are transistors
+       and drive the switch gates; the bridges load only those inverters'
+       inputs.
+     - every transient deck, through ``spice/core.spice`` and its layout.
+   * - E5
+     - The recorded programs come from the bench programs, so a slip in the
+       self-test sequencer never reaches the transistors.
+     - low
+     - The sequencer's sequence is checked against the model in the logic
+       bench at every R and register pair, and the model bench acquires its
+       frames through the sequencer. The transistor decks replay the bench
+       program that issues the same transfers; recording the sequencer
+       itself for them is left open.
+     - ``logic``; ``model``.
+   * - E6
+     - The recorded decks release reset 0.16 ns before a clock edge, inside
+       a recovery window.
+     - low
+     - None needed. ctrl_phase and selftest_seq take rst_n through a
+       two-flop synchroniser, and the release comes 12.7 ns before the
+       rising edge that samples it (0.16 ns before a falling one, which
+       the synchroniser does not use). The flow times recovery and removal.
+     - ``flow`` (hold figure includes removal).
+   * - E7
+     - The model's mismatch sigma comes from four samples at code 128, a
+       90 % interval of 0.34 to 1.61 times the true sigma.
+     - low
+     - Kept, and called an estimate from four samples wherever it is shown;
+       the row that judges mismatch is fixed_pattern with 20 samples at
+       three codes.
+     - ``model`` prints it beside the fitted value.
+   * - E8
+     - About 110 CPU-minutes in all, near 55 minutes of CI on two cores,
+       almost twice the specification's 30-minute aim; about 12 CPU-minutes
+       repeat runs that other benches make.
+     - low
+     - Recorded in the README with the measured CI time. Benches share no
+       results, so the model bench makes its own runs.
+     - the CI run in the README.

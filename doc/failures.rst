@@ -564,3 +564,64 @@ extracted core, then read offsets of -0.191 to +0.108 % FS per iteration
 over the 17 codes and five corners (worst at fast_hot, code 255), gain
 errors of 0.017 to 0.219 % per iteration, and a fixed-pattern sigma of at
 most 0.077 % FS, so every binding row is met.
+
+CI cost of the transient benches
+--------------------------------
+
+The whole sign-off run took about 530 CPU-minutes, most of it in the copy
+bench (85 runs of 179 s) and the mismatch run (120 runs of 92 s) on the
+extracted core. A time point of the extracted bank costs 5 to 6 ms at
+reltol 1e-5, and the copy deck needed 28 546 of them for 27 transfers. Two
+thirds came from the 40 MHz analog clock: ngspice cuts its step to a tenth
+of the distance to the next breakpoint after each one, and every edge of the
+clock is two of them. Design runs of the copy deck at code 128, typical, on
+the extracted core (offset and frame shift in % FS):
+
+===========================================================  ======  =======  ========
+deck                                                         points  offset   shift
+===========================================================  ======  =======  ========
+as landed (27 transfers, 1 ns step limit)                    28 546  0.0475   0.226
+xtrtol = 7 (XSPICE had set trtol to 1)                       23 896  0.0482   0.232
+and 4 ns clock ramps, 10 ns step limit                       15 356  0.0490   0.237
+clock inside the cosimulation, 10 ns step limit               7 386  0.0482   0.235
+reference: reltol 1e-6, 0.2 ns step limit                    81 466  0.0419   0.197
+new program (18 transfers), analog clock                     10 553  0.0583   0.283
+new program, phase lines replayed from a recording            5 921  0.0592   0.294
+===========================================================  ======  =======  ========
+
+A clock inside the cosimulation gave the fewest points, but the Icarus shim
+runs ahead of the analog solution to its next output, and when ngspice then
+rejects a step it reports "time reversal" (54 times in one copy run), which
+voids the run. The decks now replay the phase lines that the same RTL
+produces, recorded by `make` into d_source vector files, and keep the logic
+in d_cosim only in the pattern bench (tests/test_replay.py checks that both
+give the same edges). The copy, fpn and power programs also lost their idle
+transfers and the reads between iterations. The change went to a fresh
+reviewer (design review, E1 to E8).
+
+Register model too slow, and its draws correlated
+-------------------------------------------------
+
+The first register model was one module per register with the bus decoded
+in each element, and the model bench's acquisition (17 codes, 20 frame
+pairs, R = 1 to 6, 16 x 16) would have taken about 12 minutes per corner in
+Icarus. The model now keeps the array's registers in arrays inside one
+module and decodes the bus once per transfer, about 2 minutes per corner.
+
+Its mismatch and noise draws first came from one generator per register,
+seeded 1, 2, 3 and so on. The first draws of neighbouring seeds of the
+Verilog generator are correlated (their sigma over 1024 registers was 0.76),
+and scrambling the seeds left neighbours' streams correlated too: the error
+separation read a fixed-pattern sigma of 0.023 and then 0.039 % FS from a
+model given 0.0315. One generator now serves all mismatch draws and one all
+noise draws, and the separation reads 0.032.
+
+Noise ranking split a device in two
+-----------------------------------
+
+The extractor names drain and source of a device's two fingers in opposite
+orders, so the noise ranking's label, which named the nets in order, counted
+Mc as two devices of 0.029 % FS each, and the coarse degeneration resistors
+(0.038) looked largest. With the channel nets sorted, Mc is the largest
+contributor at fast_hot (0.042 % FS per transfer). The noise figure itself
+was not affected; only the ranking was.
