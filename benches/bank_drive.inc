@@ -3,14 +3,9 @@
 * includes phase_logic.inc (the logic in d_cosim) or phase_replay.inc (the
 * logic's phase lines replayed) for the digital lines dframe .. den0. Slot k of
 * a program starts at t0 + k 400 ns, with t0 = trst + 462.5 ns for a release
-* 12.5 ns before a rising clock edge.
-
-* XSPICE sets trtol to 1 for a deck with 'A' devices. The bridges need no
-* truncation control here; 7 takes a sixth fewer time points than 1, and 14 a
-* sixth fewer again.
-* The copy deck moves by less than 0.002 % FS in offset and 0.01 % FS in frame
-* shift from 7 to 14, and the gain deck by 0.003 % (code 128 and fast_hot).
-.option xtrtol=14
+* 12.5 ns before a rising clock edge. XSPICE sets trtol to 1 for a deck with
+* 'A' devices; each deck sets its own with xtrtol (a second .option does not
+* override the first).
 
 * phase lines at the bank's pins, 0.3 ns edges
 aout [dframe drd dld dsr3 dsr2 dsr1 dsr0 dsf3 dsf2 dsf1 dsf0

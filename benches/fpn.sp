@@ -2,10 +2,8 @@ fpn: per-iteration copy error of one register, one mismatch sample
 * Frames from reg0 after 1 and 2 iterations, sign -1 as in the copy bench.
 *   copy_error_pct = A2 - A1, in % of full scale
 
-* The figure rests on about 100 uV of gate voltage. At reltol 1e-4 a sample
-* reads within 0.001 % FS of 1e-5 (slow_cold, code 128), and the sigma over
-* samples cancels what the samples share.
-.option reltol=1e-4
+* reltol as in the copy bench: at 1e-4 a sample moved by up to 0.18 % FS
+.option reltol=1e-5
 
 .param code = 128
 .param trst = 0.2125u
@@ -19,6 +17,7 @@ vdd vdd 0 {vdd}
 .include "$ROOT/benches/bank_drive.inc"
 .include "$ROOT/benches/phase_replay.inc"
 .model phases d_source(input_file="$ROOT/build/phases/fpn.vec")
+.option xtrtol=14
 
 icode icode 0 pwl(0 {fs} {t0 + 400n} {fs} {t0 + 400n + 10n} {fs*code/255})
 

@@ -20,6 +20,7 @@ vdd vdd 0 {vdd}
 .include "$ROOT/benches/bank_drive.inc"
 .include "$ROOT/benches/phase_replay.inc"
 .model phases d_source(input_file="$ROOT/build/phases/gain.vec")
+.option xtrtol=14
 
 * low code for the load in slot 2, high code from slot 3
 icode icode 0 pwl(0 {fs*code_low/255} {t0 + 3*400n} {fs*code_low/255}

@@ -18,6 +18,10 @@ vdd vdd 0 {vdd}
 .include "$ROOT/benches/phase_replay.inc"
 .model phases d_source(input_file="$ROOT/build/phases/hold.vec")
 
+* The drift integrates femtoamperes on the storage gates over 50 us, so the
+* deck keeps XSPICE's trtol of 1 and 2 ns steps: trtol 14 with 50 ns steps
+* read -2.8 % in place of -0.66 % at fast_hot.
+
 * 255 for slot 4, 0 for the load in slot 6, 255 for the load in slot 8
 icode icode 0 pwl(0 {fs} {t0 + 5*400n} {fs} {t0 + 5*400n + 10n} 0
 + {t0 + 7*400n} 0 {t0 + 7*400n + 10n} {fs})
@@ -26,7 +30,7 @@ icode icode 0 pwl(0 {fs} {t0 + 5*400n} {fs} {t0 + 5*400n + 10n} 0
 set num_threads=1
 save v(vout)
 let tstop = t0 + 136*400n
-tran 1n $&tstop 0 50n
+tran 1n $&tstop 0 2n
 
 let frames = vector(136)
 foreach k 2 4 9 10 134 135

@@ -26,6 +26,7 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 .include "$ROOT/spice/bank.spice"
 .include "$ROOT/benches/bank_drive.inc"
 .include "$ROOT/benches/phase_logic.inc"
+.option xtrtol=14
 
 * code current: 255 from slot 3, a from 6, b from 9, c from 12, d from 16
 icode icode 0 pwl(0 0

@@ -14,6 +14,7 @@ vdd vdd 0 {vdd}
 .include "$ROOT/benches/bank_drive.inc"
 .include "$ROOT/benches/phase_replay.inc"
 .model phases d_source(input_file="$ROOT/build/phases/copy.vec")
+.option xtrtol=14
 
 icode icode 0 pwl(0 {fs} {t0 + 400n} {fs} {t0 + 400n + 10n} {fs*code/255})
 

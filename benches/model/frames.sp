@@ -18,6 +18,7 @@ vdd vdd 0 {vdd}
 .include "$ROOT/benches/bank_drive.inc"
 .include "$ROOT/benches/phase_replay.inc"
 .model phases d_source(input_file="$ROOT/build/phases/repeats.vec")
+.option xtrtol=14
 
 * 255 for the full-scale read in slot 0, then code k from slot 20k + 1
 icode icode 0 pwl(0 {fs}
