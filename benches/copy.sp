@@ -7,8 +7,8 @@ copy: frames B, A1 and A6 of one register copied six times at one code
 * The storage gates float between their samples, so a per-iteration figure of
 * 0.1 % rests on about 100 uV of gate voltage. At the default reltol of 1e-3
 * the figure moved by 0.1 %, and at 1e-4 by 0.04 %. At code 128, typical,
-* this deck reads the offset 0.013 % FS and the frame shift 0.07 % FS above a
-* run at reltol 1e-6 with steps up to 0.2 ns.
+* this deck reads the offset 0.011 % FS and the frame shift 0.07 % FS above a
+* run at reltol 1e-6, trtol 1 and steps up to 0.2 ns.
 .option reltol=1e-5
 
 .param code = 128

@@ -422,19 +422,19 @@ probe deck only). So the load on ncg matters only through the dip of vcasn.
 We tried the line itself in design runs, all on the schematic at slow_cold
 with the 14 fF load on ncg:
 
-============================================  ===========================
-vcasn line                                    gain error, % per iteration
-============================================  ===========================
-2 uA diode, 0.2 pF MIM (as it stood)          0.880
-2 uA, 1.8 pF MIM                              0.958
-6 uA, 0.2 pF MIM                              0.013
-6 uA, 1.8 pF MIM                              0.482
-4 uA, 0.2 pF MIM                              0.120
-6 uA, no capacitor                            0.070
-4 uA, no capacitor                            0.060
-2 uA, no capacitor                            0.131
-Mc cascode 2/0.5 in place of 4/1, as it stood 1.52
-============================================  ===========================
+=============================================  ===========================
+vcasn line                                     gain error, % per iteration
+=============================================  ===========================
+2 uA diode, 0.2 pF MIM (as it stood)           0.880
+2 uA, 1.8 pF MIM                               0.958
+6 uA, 0.2 pF MIM                               0.013
+6 uA, 1.8 pF MIM                               0.482
+4 uA, 0.2 pF MIM                               0.120
+6 uA, no capacitor                             0.070
+4 uA, no capacitor                             0.060
+2 uA, no capacitor                             0.131
+Mc cascode 2/0.5 in place of 4/1, as it stood  1.52
+=============================================  ===========================
 
 A larger capacitor makes the dip smaller but its recovery slower, and what
 the coarse sample sees is the part not yet recovered at 75 ns. With no
@@ -463,20 +463,20 @@ We cut the copy deck to three iterations and reran it on copies of the
 extracted netlist with groups of capacitors taken out (design runs from the
 run folders of `signoff sim`, typical, code 240, error A2 - A1 in % FS):
 
-=============================================  ==========
-extracted core                                 A2 - A1
-=============================================  ==========
-as drawn                                       +0.331
-coupling removed, capacitance to supplies kept +0.147
-every capacitor removed                        +0.049
-capacitors on gf of both registers removed     +0.336
-on gc removed                                  +0.374
-on ncg removed                                 +0.356
-on dc and df removed                           +0.316
-on x0 and x1 removed (7 fF each)               +0.277
-on the bus removed (31 fF, 12 fF of it to vref) +0.105
-on x0, x1 and the bus removed                  +0.030
-=============================================  ==========
+===============================================  ==========
+extracted core                                   A2 - A1
+===============================================  ==========
+as drawn                                         +0.331
+coupling removed, capacitance to supplies kept   +0.147
+every capacitor removed                          +0.049
+capacitors on gf of both registers removed       +0.336
+on gc removed                                    +0.374
+on ncg removed                                   +0.356
+on dc and df removed                             +0.316
+on x0 and x1 removed (7 fF each)                 +0.277
+on the bus removed (31 fF, 12 fF of it to vref)  +0.105
+on x0, x1 and the bus removed                    +0.030
+===============================================  ==========
 
 The plan had budgeted this: with sr opening at 87.5 ns and sf closing at
 100 ns, X floats after the coarse sample and then shares its charge with
@@ -575,7 +575,8 @@ reltol 1e-5, and the copy deck needed 28 546 of them for 27 transfers. Two
 thirds came from the 40 MHz analog clock: ngspice cuts its step to a tenth
 of the distance to the next breakpoint after each one, and every edge of the
 clock is two of them. Design runs of the copy deck at code 128, typical, on
-the extracted core (offset and frame shift in % FS):
+the extracted core, run with ngspice alone and not through sign-off, whose
+start-up file sets a compatibility mode (offset and frame shift in % FS):
 
 ===========================================================  ======  =======  ========
 deck                                                         points  offset   shift
@@ -595,7 +596,12 @@ rejects a step it reports "time reversal" (54 times in one copy run), which
 voids the run. The decks now replay the phase lines that the same RTL
 produces, recorded by `make` into d_source vector files, and keep the logic
 in d_cosim only in the pattern bench (tests/test_replay.py checks that both
-give the same edges). The copy, fpn and power programs also lost their idle
+give the same edges). Later checks ran in sign-off's mode: there the mismatch
+deck at reltol 1e-4 moved a sample by up to 0.18 % FS, where ngspice alone
+had shown 0.001 %, so it stays at 1e-5; trtol 14 with 50 ns steps moves a
+sample by at most 0.008 % FS from a run at reltol 1e-6; and the hold bench
+read -2.8 % in place of -0.66 % with them, so it keeps trtol 1 and 2 ns
+steps. The copy, fpn and power programs also lost their idle
 transfers and the reads between iterations. The change went to a fresh
 reviewer (design review, E1 to E8).
 

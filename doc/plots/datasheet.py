@@ -67,10 +67,11 @@ def gain_plot(run, out):
     axes.axhline(0.1, color="grey", linestyle=":", linewidth=1, label="stretch 0.1 %")
     axes.set_ylabel("gain error (%)")
     axes.set_title("Per-iteration copy gain error (gain bench)", fontsize=9)
-    axes.text(0.01, 0.93, NOTE, transform=axes.transAxes, fontsize=6, color="grey")
-    axes.legend(fontsize=7, loc="upper right")
+    axes.set_ylim(0, 0.35)
+    axes.legend(fontsize=7, loc="upper left")
     axes.tick_params(labelsize=8)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, NOTE, fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out / "gain_corners.png", dpi=110)
 
 

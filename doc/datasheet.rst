@@ -1,0 +1,324 @@
+basalt-copy register bank
+=========================
+
+basalt-copy is the analog register bank of one processing element of a
+processor-per-pixel vision array, on SKY130 (sky130A, 1.8 V devices). It
+holds four signed currents in S2I switched-current registers and copies
+them over a shared current bus, one transfer per 400 ns period of a 2.5 MHz
+transfer clock. A copy iteration is two transfers (Y from X, then X from Y),
+which restores the sign. The bank comes with its phase logic, a self-test
+sequencer that runs the frame-pair acquisition of the register-copy error
+characterisation paper, a real-number model of the registers, and a Python
+package that separates the copy errors from frame pairs.
+
+Every figure in this sheet is untrimmed: the bank has no trim.
+
+Block diagram
+-------------
+
+::
+
+  IREF --> bias_gen --> vbp vcasp vcasn vref vbr
+                                |
+  ICODE -> input_cell --[ld]----+
+                                |       copy_bus (NMOS switches)
+  reg0 (s2i_register) --[b0]----+
+  reg1                --[b1]----+-- bus --[rd]--> readout --> res_high_po --> VOUT
+  reg2                --[b2]----+
+  reg3                --[b3]----+
+        ^ en sc sf sr per register, ld, rd
+  ctrl_phase (40 MHz phase clock, both edges) <-- selftest_seq <-- start, R, X, Y
+
+Each register samples its input on a coarse memory transistor and then lets
+a small fine memory transistor sample the coarse error while the source is
+still connected, so the coarse switch's charge and the output conductance
+drop out. A register that is not addressed turns its bias off and holds.
+
+Pins
+----
+
+Analog bank (``spice/bank.spice``, subcircuit ``bank``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - pin
+     - type
+     - function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - iref
+     - current in
+     - bias reference, 1 uA sourced into the pin
+   * - icode
+     - current in
+     - code current, 0 to 1.7 uA (full scale, FS) sourced into the pin during
+       LOAD
+   * - vout
+     - voltage out
+     - readout into res_high_po (about 140 kohm), 0.2 pF frame sampler load
+   * - en0..en3
+     - digital in
+     - register bias on; a register with en low holds
+   * - b0..b3
+     - digital in
+     - register onto the bus
+   * - sc0..sc3, sf0..sf3, sr0..sr3
+     - digital in
+     - coarse sample, fine sample, fine-gate reset to vref
+   * - ld, rd
+     - digital in
+     - input cell onto the bus, bus into the readout
+
+Self-test sequencer (``rtl/selftest_seq.sv``, drives ``ctrl_phase``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - pin
+     - type
+     - function
+   * - clk, rst_n
+     - in
+     - 40 MHz phase clock (both edges used); asynchronous active-low reset
+   * - start
+     - in
+     - begin one frame pair, taken when idle
+   * - repeats[2:0]
+     - in
+     - R, 1 to 6
+   * - reg_x[1:0], reg_y[1:0]
+     - in
+     - registers X (loaded and read) and Y
+   * - busy, done, error
+     - out
+     - running; one clock at the end of frame A; refused start (R = 0,
+       R > 6, X = Y), held until the next start
+   * - frame_b, frame_a
+     - out
+     - frame sampler strobes during the reads of frame B and frame A
+   * - en, b, sc, sf, sr, ld, rd
+     - out
+     - phase lines to the bank
+
+Operating conditions
+--------------------
+
+================================  =====================================
+supply                            1.62 to 1.98 V
+temperature                       0 to 70 C
+bias reference                    1 uA, from a 10 Mohm, 0.5 pF source
+code current                      0 to 1.7 uA, from a 10 Mohm, 0.5 pF source
+transfer clock                    2.5 MHz (16 cycles of the 40 MHz phase clock)
+VOUT load                         0.2 pF
+================================  =====================================
+
+Timing of a transfer
+--------------------
+
+Times from the start of the transfer (the phase clock's rising edge):
+
+============  =================================  =================================
+time          source register                    destination register
+============  =================================  =================================
+-12.5 ns      en on, unless on already           en on, unless on already
+0 ns          bus switch on                      bus switch and sr on
+12.5 ns                                          sc on (coarse sample)
+87.5 ns                                          sc off
+100 ns                                           sf on, sr still on
+112.5 ns                                         sr off (fine sample, 262.5 ns)
+375 ns                                           sf off
+387.5 ns      bus switch off; en drops unless    the same
+              used next
+============  =================================  =================================
+
+A READ puts the register (or the input cell) on the bus with rd on, and the
+frame sampler averages VOUT from 300 to 385 ns. A frame read after n
+transfers carries the sign (-1)^n.
+
+Specification
+-------------
+
+The table gives every row of the specification with its limit and the worst
+figure over the corners (typical, slow_cold, fast_hot, sf_cold and fs_cold
+unless the row names fewer) and codes. Figures marked extracted come from
+the core as drawn and extracted (capacitances, no resistances) inside the
+whole bank, with the input cell, readout and bias generator as schematics
+(sign-off calls these rows "met on the schematic", because those three
+blocks are not drawn). The run is ``bash .ci/run`` on a clean clone of
+f2eb685 (2026-12-20), whose sign-off leaves spec/table.md and
+spec/values.csv in build/signoff/bank and build/signoff/core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 14 16 16 16
+
+   * - row (figure)
+     - limit
+     - worst
+     - where
+     - source
+     - run
+   * - pattern_typical (pattern.error_pct)
+     - at most 3.5 % FS
+     - 0.73 % FS
+     - typical
+     - extracted core
+     - CI, pattern
+   * - pattern (pattern.error_pct)
+     - at most 3.5 % FS
+     - 0.87 % FS
+     - sf_cold
+     - extracted core
+     - CI, pattern
+   * - gain_error (gain.error_pct)
+     - at most 0.3 %
+     - 0.208 %
+     - fast_hot
+     - extracted core
+     - CI, gain
+   * - gain_error_stretch
+     - at most 0.1 % (stretch)
+     - 0.208 %, missed
+     - fast_hot
+     - extracted core
+     - CI, gain
+   * - core gain_error (core configuration)
+     - at most 0.3 %
+     - 0.208 %
+     - fast_hot
+     - extracted core
+     - CI, core.toml gain
+   * - offset (copy.offset_pct)
+     - within 0.25 % FS, 17 codes
+     - -0.131 % FS
+     - fast_hot, code 255
+     - extracted core
+     - CI, copy
+   * - six_iterations (copy.frame_shift_pct)
+     - within 3.5 % FS, 17 codes
+     - -0.91 % FS
+     - fast_hot, code 255
+     - extracted core
+     - CI, copy
+   * - fixed_pattern (fpn.copy_error_pct)
+     - sigma at most 0.15 % FS
+     - 0.061 % FS
+     - fast_hot, code 255
+     - extracted core, 20 samples
+     - CI, fpn
+   * - random_noise (noise.copy_noise_pct)
+     - at most 0.15 % FS rms
+     - 0.141 % FS rms (estimate)
+     - fast_hot
+     - extracted core
+     - CI, noise
+   * - hold_drift (hold.drift_pct)
+     - within 1 % FS in 50 us at 70 C
+     - -0.66 % FS
+     - fast_hot
+     - extracted core
+     - CI, hold
+   * - power (power.copy_uw)
+     - at most 45 uW
+     - 40.5 uW
+     - typical
+     - extracted core
+     - CI, power
+   * - power_stretch
+     - at most 25 uW (stretch)
+     - 40.5 uW, missed
+     - typical
+     - extracted core
+     - CI, power
+   * - loop_stability (loop.phase_margin_deg)
+     - at least 45 deg
+     - 88.9 deg
+     - fs_cold
+     - extracted core
+     - CI, loop
+   * - model_agreement (model.gain_diff_pct)
+     - within 0.1 %
+     - 0.090 %
+     - sf_cold
+     - model against extracted core
+     - CI, model
+   * - logic_bench (logic.failures)
+     - 0
+     - 0
+     -
+     - RTL on the model, Icarus
+     - CI, logic
+   * - logic_reset (reset.unknown_outputs)
+     - 0
+     - 0
+     -
+     - RTL, Icarus
+     - CI, reset
+   * - flow_setup_slack (flow.setup_slack_ns)
+     - at least 0 ns
+     - 5.653 ns
+     - slow, 5 % derate
+     - routed sequencer
+     - CI, flow
+   * - flow_hold_slack (flow.hold_slack_ns)
+     - at least 0 ns
+     - 0.139 ns
+     - fast, 5 % derate
+     - routed sequencer
+     - CI, flow
+   * - flow_violations (flow.violations)
+     - 0
+     - 0
+     -
+     - routed sequencer
+     - CI, flow
+
+Plots
+-----
+
+.. image:: plots/copy_frames.png
+
+Frame A after six iterations less frame B at the 17 codes, per corner (copy
+bench, extracted core, untrimmed).
+
+.. image:: plots/gain_corners.png
+
+Per-iteration gain error at each corner (gain bench, extracted core,
+untrimmed), against the 0.3 % limit and the 0.1 % stretch.
+
+.. image:: plots/noise_contributors.png
+
+The largest contributors to the loop term of the copy noise estimate at
+fast_hot, per transfer (noise bench, .noise of the extracted core). The
+coarse memory transistors and their degeneration resistors lead.
+
+.. image:: plots/core_layout.png
+
+The drawn core: four registers in one row and the bus switches, 221.6 by
+31.7 um.
+
+Notes
+-----
+
+- Every figure is untrimmed; the bank has no trim.
+- Random copy noise is an estimate from .noise and kT/C: ngspice has no
+  periodic noise analysis, and its devices are silent in transient.
+- The model's figures (model_agreement and the fitted gain, offset, fixed
+  pattern and noise beside it) come from the real-number model, whose
+  parameters the model bench takes from transistor runs of the extracted
+  core at the same corner. Its mismatch sigma is an estimate from four
+  samples.
+- The logic rows come from Icarus (logic bench, reset test) and from the
+  routed sequencer with ctrl_phase inside (OpenROAD, sky130_fd_sc_hd, slow
+  and fast Liberty with a 5 % derate).
+- Two stretch rows are missed: gain error 0.208 % against 0.1 %, and power
+  40.5 uW against 25 uW. They gate nothing.
+- The per-iteration gain depends on the program. The gain row uses two
+  register pairs interleaved, each register held with its bias off between
+  its transfers; the model bench's single pair with the sequencer's program
+  reads a gain error up to 0.18 % lower (slow_cold), and the model takes its
+  gain from the first iteration after a load.

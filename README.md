@@ -4,7 +4,7 @@ basalt-copy is the analog register bank of one processing element in a
 processor-per-pixel vision array, on SKY130 (sky130A, 1.8 V devices). It holds
 four signed currents in S2I switched-current registers and copies them over a
 shared current bus, one transfer per 400 ns period of a 2.5 MHz clock, with a
-copy gain error of at most 0.22 % per iteration at every corner on the drawn
+copy gain error of at most 0.21 % per iteration at every corner on the drawn
 and extracted core.
 
 ## Block diagram
@@ -19,7 +19,7 @@ and extracted core.
   reg2                ──[b2]──┤
   reg3                ──[b3]──┘
         ▲ en sc sf sr per register, ld, rd
-  ctrl_phase (40 MHz phase clock, both edges) ◄── bench_program
+  ctrl_phase (40 MHz phase clock, both edges) ◄── selftest_seq or bench_program
 ```
 
 Each S2I register samples its input on a coarse NMOS memory transistor (Mc)
@@ -43,6 +43,11 @@ timing keeps turn-on transients out of the coarse sample.
 | readout | spice/readout.spice | cascoded NMOS diode with a 3 uA PMOS bias, NMOS to PMOS cascode mirror into 140 kohm of res_high_po |
 | bias_gen | spice/bias_gen.spice | cascode bias lines from the 1 uA bench reference through degenerated mirrors, 6.6 pF on vbp, 4 pF on vref, whose replica runs at four times J_f, and a bare 2 uA diode for vcasn |
 | bank | spice/bank.spice | the whole bank |
+| ctrl_phase | rtl/ctrl_phase.sv | one instruction (LOAD, COPY, READ) into the phase lines of a transfer |
+| selftest_seq | rtl/selftest_seq.sv | self-test sequencer: LOAD X, frame B, R iterations, frame A, through ctrl_phase |
+| bench_program | rtl/bench_program.sv | the fixed programs of the analog benches |
+| register model | model/copy_register.sv | real-number model of the registers of a 16 x 16 array |
+| error separation | basalt/errsep.py | gain, offset, fixed-pattern sigma and noise from frame pairs |
 | gm/ID tables | basalt/gmid.py | sweeps of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt; doc/plots/gmid.png is made by `make gmid` |
 
 Full scale (FS) is 1.7 uA, and code c stands for c/255 of it. A transfer
@@ -70,6 +75,47 @@ half period before its transfer, and the coarse sample ends 100 ns after
 that, because vcasn dips while the cascode gates of a register that turns
 on take their charge.
 
+## Logic, model and error separation
+
+The self-test sequencer runs the frame-pair acquisition of the register-copy
+error characterisation paper (section III): a start loads the input cell's
+code into register X, reads X as frame B, runs R copy iterations (Y from X,
+X from Y) and reads X as frame A, with a strobe for the frame sampler on
+each read. It refuses R = 0, R above 6 and X = Y (error set, no phase line
+moves), and its reset is asynchronous. It goes through the kit's stock
+OpenROAD flow on sky130_fd_sc_hd with flow/run.sh (slow and fast Liberty,
+5 % derate); with ctrl_phase inside it is 396 cells.
+
+The register model applies, per transfer and in frame levels (% FS, sign
+restored), the transfer equation of the same paper (section II, equation
+(2)) with a gain: l_dst = G_t l_src + E0_t(c) + delta_ij,dst + eps_ij(t),
+where one iteration of two transfers has the per-iteration gain G and offset
+E0(c) that the transistors show, delta is a fixed draw per element and
+register and eps a fresh draw per transfer. It reacts to ctrl_phase's phase
+lines, so the sequencer's own testbench runs on it.
+
+basalt/errsep.py separates frame pairs at R = 1 to 6 into the per-iteration
+gain (the part of the error linear in the signal, fitted once over every
+code and R), the mean offset E0(c) (equation (11) with the gain-adjusted
+count and the gain's own term removed), the gain-adjusted fixed-pattern
+sigma (equations (14), (15) and (26)) and the random copy noise (equations
+(20) to (24), with the gain-adjusted count summed in power). Its command
+line runs it on a frame file:
+
+    python3 -m basalt.errsep build/signoff/bank/spec/model/typical/frames.txt
+
+The model bench (benches/model/run.py, one run per corner through that
+corner's netlist with the extracted core) takes the model's parameters from
+its own transistor runs: gain and E0(c) from frame pairs of one iteration at
+codes 0, 64, 128, 192 and 255, noise from the noise bench's .noise estimate,
+and the mismatch sigma from four fixed-seed samples of the fpn deck at code
+128 (an estimate from four samples). It then runs the acquisition through
+the self-test sequencer on the model (17 codes, 20 frame pairs, R = 1 to 6,
+16 x 16), fits the frames with the error separation, and compares the fitted
+gain with the transistors' gain from frame pairs at R = 1 and R = 6 at the
+same five codes, the sequencer's program on the whole bank. Every model
+figure in these documents says that it comes from the model.
+
 ## Layout
 
 ![core layout](doc/plots/core_layout.png)
@@ -91,36 +137,63 @@ extracted core for every bench, with the other blocks as schematics.
 
 ## Results
 
-The figures below come from `signoff run signoff/bank.toml` on this tree on
-2026-12-20 (the run that `make check` repeats in CI), with the core drawn
+The figures below come from `signoff run signoff/bank.toml` in the CI run of
+f2eb685 (`bash .ci/run` on a clean clone, 2026-12-20), with the core drawn
 and extracted (capacitances, no resistances) and the input cell, readout and
-bias generator as schematics with their junction areas. signoff labels these
-rows "on the schematic" because those three blocks are not drawn; the core
-in every run is the extracted one. Each row is judged at the five locked
-corners (typical, slow_cold, fast_hot, sf_cold, fs_cold) unless it names
-fewer. The worst value over corners and codes is shown.
+bias generator as schematics with their junction areas. signoff labels the
+analog rows "on the schematic" because those three blocks are not drawn; the
+core in every run is the extracted one. Each row is judged at the five
+locked corners (typical, slow_cold, fast_hot, sf_cold, fs_cold) unless it
+names fewer, and the worst value over corners and codes is shown. Every
+figure is untrimmed.
 
-| row | figure | limit | worst | where | status |
-|---|---|---|---|---|---|
-| pattern_typical | pattern.error_pct | at most 3.5 % FS | 0.49 | typical | met |
-| pattern | pattern.error_pct | at most 3.5 % FS | 0.54 | sf_cold | met |
-| gain_error | gain.error_pct | at most 0.3 % | 0.219 | fast_hot | met |
-| gain_error_stretch | gain.error_pct | at most 0.1 % (stretch) | 0.219 | fast_hot | missed, gates nothing |
-| offset | copy.offset_pct, 17 codes | within 0.25 % FS | -0.191 | fast_hot, code 255 | met |
-| six_iterations | copy.frame_shift_pct, 17 codes | within 3.5 % FS | -1.21 | fast_hot, code 255 | met |
-| fixed_pattern | fpn.copy_error_pct, sigma of 20 samples | at most 0.15 % FS | 0.077 | slow_cold, code 255 | met |
-| random_noise | noise.copy_noise_pct (estimate) | at most 0.15 % FS rms | 0.141 | fast_hot | met |
-| hold_drift | hold.drift_pct, 50 us at 70 C | within 1 % FS | -0.62 | fast_hot | met |
-| power | power.copy_uw | at most 45 uW | 38.2 | typical | met |
-| power_stretch | power.copy_uw | at most 25 uW (stretch) | 38.2 | typical | missed, gates nothing |
-| loop_stability | loop.phase_margin_deg | at least 45 deg | 88.9 | fs_cold | met |
-| model_agreement, logic_bench, logic_reset, flow_* | | | | | not built yet, pending |
+| row | figure | limit | worst | where | source | status |
+|---|---|---|---|---|---|---|
+| pattern_typical | pattern.error_pct | at most 3.5 % FS | 0.73 | typical | extracted core | met |
+| pattern | pattern.error_pct | at most 3.5 % FS | 0.87 | sf_cold | extracted core | met |
+| gain_error | gain.error_pct | at most 0.3 % | 0.208 | fast_hot | extracted core | met |
+| gain_error_stretch | gain.error_pct | at most 0.1 % (stretch) | 0.208 | fast_hot | extracted core | missed, gates nothing |
+| offset | copy.offset_pct, 17 codes | within 0.25 % FS | -0.131 | fast_hot, code 255 | extracted core | met |
+| six_iterations | copy.frame_shift_pct, 17 codes | within 3.5 % FS | -0.91 | fast_hot, code 255 | extracted core | met |
+| fixed_pattern | fpn.copy_error_pct, sigma of 20 samples | at most 0.15 % FS | 0.061 | fast_hot, code 255 | extracted core | met |
+| random_noise | noise.copy_noise_pct (estimate) | at most 0.15 % FS rms | 0.141 | fast_hot | extracted core | met |
+| hold_drift | hold.drift_pct, 50 us at 70 C | within 1 % FS | -0.66 | fast_hot | extracted core | met |
+| power | power.copy_uw | at most 45 uW | 40.5 | typical | extracted core | met |
+| power_stretch | power.copy_uw | at most 25 uW (stretch) | 40.5 | typical | extracted core | missed, gates nothing |
+| loop_stability | loop.phase_margin_deg | at least 45 deg | 88.9 | fs_cold | extracted core | met |
+| model_agreement | model.gain_diff_pct | within 0.1 % | 0.090 | sf_cold | model against extracted core | met |
+| logic_bench | logic.failures | 0 | 0 | | RTL on the model, Icarus | met |
+| logic_reset | reset.unknown_outputs | 0 | 0 | | RTL, Icarus | met |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 5.653 | slow | routed sequencer, OpenROAD | met |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.139 | fast | routed sequencer, OpenROAD | met |
+| flow_violations | flow.violations | 0 | 0 | | routed sequencer | met |
 
-`signoff run signoff/core.toml` on the same tree ends SIGNOFF PASS: DRC
-clean in Magic and KLayout, LVS matched in netgen, the planted layout fault
-caught, and the gain row of the drawn core met at every corner (0.138,
-0.166, 0.219, 0.083 and 0.017 % per iteration at typical, slow_cold,
-fast_hot, sf_cold and fs_cold, extracted).
+`signoff run signoff/bank.toml` ends SIGNOFF PASS. The four planted faults
+are caught: vbp_decoupling by random_noise, vcasn_decoupling (a
+capacitor on vcasn that moves the model's gain) by gain_error, and
+iteration_count (R + 1 iterations) by logic_bench; dummy_phase, in the
+layout, is caught by LVS in `signoff run signoff/core.toml`, which also ends
+SIGNOFF PASS with the gain row of the drawn core met at every corner
+(0.118, 0.147, 0.208, 0.065, 0.002 % per iteration at typical, slow_cold, fast_hot, sf_cold and
+fs_cold, extracted).
+
+The model bench prints, per corner, the values put into the model (taken
+from its transistor runs) beside what the error separation fits from the
+model's frames (model figures), and the transistors' gain over the
+sequencer's program. Offsets are means over the codes, in % FS per iteration:
+
+| corner | gain_diff_pct | transistors' G | model G in / fitted | offset in / fitted | FPN in / fitted | noise in / fitted |
+|---|---|---|---|---|---|---|
+| typical | 0.046 | 0.99971 | 1.00018 / 1.00018 | 0.014 / 0.028 | 0.029 / 0.028 | 0.126 / 0.125 |
+| slow_cold | 0.041 | 1.00028 | 1.00064 / 1.00069 | -0.015 / -0.001 | 0.022 / 0.021 | 0.114 / 0.113 |
+| fast_hot | 0.015 | 0.99890 | 0.99896 / 0.99905 | 0.040 / 0.052 | 0.025 / 0.024 | 0.141 / 0.141 |
+| sf_cold | 0.090 | 0.99960 | 1.00052 / 1.00050 | -0.026 / -0.012 | 0.023 / 0.022 | 0.124 / 0.123 |
+| fs_cold | 0.076 | 1.00071 | 1.00151 / 1.00147 | -0.014 / 0.002 | 0.032 / 0.031 | 0.119 / 0.118 |
+
+The model's gain comes from the first iteration after a load, the
+transistors' from iterations 2 to 6 of the same program, and that is most
+of the difference at the cold corners. The model's mismatch sigma is an
+estimate from four samples at code 128.
 
 Random copy noise per corner, from the same run (% FS rms per iteration,
 estimate):
@@ -139,28 +212,34 @@ fine loop at one fixed phase (weighted by 1 - cos(2 pi f T) so that what is
 slower than a transfer cancels between write and read), kT/C on the fine
 loop, and the change of vbp over one transfer. A post script
 (basalt/noise_rank.py) ranks the devices of the loop term: at fast_hot the
-largest are the coarse degeneration resistors of the two registers (0.038 %
-each per transfer) and the destination's Mc (0.029 %).
+largest are the two registers' coarse memory transistors (0.042 % each per
+transfer) and their degeneration resistors (0.038 %).
 
-The gain and copy decks run at reltol 1e-5, because the storage gates float
-between their samples and the per-iteration figure rests on about 100 uV of
-gate voltage; at the default 1e-3 it moved by 0.1 %.
-
-The bench that makes each figure is under benches/, one deck a row. Every
-transient deck drives the bank through the phase logic in d_cosim (Icarus),
-with 0.3 ns bridge edges into the bank's own switch drivers, and feeds the
-code and reference currents through 10 Mohm and 0.5 pF. The noise and loop
-decks are small-signal analyses at one fixed phase, which the clocked logic
-cannot hold, so they set the phase pins with DC sources and say so.
+The bench that makes each figure is under benches/, one deck a row, and the
+model, logic, reset and flow benches are commands. The pattern bench drives
+the bank through the phase logic in d_cosim (Icarus) behind a 40 MHz clock
+with 0.3 ns edges; every other transient deck replays the phase lines that
+the same logic produces, recorded by `make rtl` into build/phases
+(tests/test_replay.py compares a recording with the live logic, edge by
+edge). Both reach the bank's own switch drivers through bridges with 0.3 ns
+edges, and the code and reference currents come through 10 Mohm and 0.5 pF.
+The noise and loop decks are small-signal analyses at one fixed phase, which
+the clocked logic cannot hold, so they set the phase pins with DC sources.
+The copy, fpn, gain and model decks run at reltol 1e-5, because the storage
+gates float between their samples and the per-iteration figure rests on
+about 100 uV of gate voltage; at 1e-4 a mismatch sample moved by up to
+0.18 % FS.
 
 ## Running it
 
 The project needs, on PATH: ngspice 45 (with d_cosim and Icarus support),
-Icarus Verilog, Yosys, GNU make, python3 with the packages of
-requirements.txt (gdstk draws the layout), the sky130A PDK under PDK_ROOT, and
-`signoff`, the sign-off command of this machine. Only a run whose last line
-is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
-stands in signoff/pending.
+Icarus Verilog, Yosys (with its built-in slang front end), OpenROAD, GNU
+make, python3 with the packages of requirements.txt (gdstk draws the
+layout, matplotlib the plots), the sky130A PDK under PDK_ROOT (default
+/opt/pdk), OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow),
+and `signoff`, the sign-off command of this machine. Only a run whose last
+line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed stands in signoff/pending.
 
 Set up and run everything, as CI does:
 
@@ -174,26 +253,31 @@ While designing, one bench at one corner:
 
     make bench BENCH=gain CORNER=fast_hot
 
-`make gmid` sweeps the gm/ID tables into build/gmid and remakes
-doc/plots/gmid.png, which is committed. `make layout` draws the core into
-build/gds/core.gds (never committed), and `make layout-plot` also remakes
-doc/plots/core_layout.png. `make crossed` runs the crossed corners of
-doc/corners.rst, once and outside CI. The whole CI run took 75 minutes
-(4529 s) on 8 cores, measured on a clean clone on this machine on
-2026-12-20, of which the bank's benches took 69 (4137 s). The copy bench (17
-codes at five corners) and the mismatch run (20 samples of three codes at two
-corners) are most of it, on the extracted core at reltol 1e-5. That is
-within CI's 120 minutes but well over the 30 that CI aims at, and it is
-listed under the open items.
+`make rtl` builds the d_cosim model and records the phase lines of the bench
+programs into build/phases. `make gmid` sweeps the gm/ID tables into
+build/gmid and remakes doc/plots/gmid.png, which is committed. `make layout`
+draws the core into build/gds/core.gds (never committed), and `make
+layout-plot` also remakes doc/plots/core_layout.png. `make datasheet-plots`
+remakes the datasheet's plots from a whole run of signoff/bank.toml (left in
+build/signoff/bank by `make signoff`). `make crossed` runs the crossed
+corners of doc/corners.rst, once and outside CI.
+
+## CI time
+
+The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 30
+minutes, of which signoff's runs of both configurations summed to 186
+CPU-minutes, measured on f2eb685 on this machine. The copy bench (17
+codes at five corners on the extracted core, 66 CPU-minutes), the model
+bench (34) and the mismatch run (38) are most of it. That is over
+the 30 minutes that CI aims at and over a budget of 160 CPU-minutes; eight
+ngspice runs at once take about 1.7 times as long each as one alone, so a
+machine with fewer cores needs fewer CPU-minutes but more time.
 
 ## Open items
 
-signoff/pending lists every row not met and every part not built yet: the
-real-number register model and its bench, the self-test sequencer with its
-bench, reset test and OpenROAD flow, the error-separation package, the
-datasheet, and the planted faults that come with the model and the
-sequencer. Two stretch rows are missed (gain error 0.219 % against 0.1 %,
-power 38.2 uW against 25 uW); they gate nothing.
+signoff/pending is empty: every row of the specification is met, and every
+part is built. Two stretch rows are missed (gain error 0.208 % against 0.1 %,
+power 40.5 uW against 25 uW); they gate nothing.
 
 Some findings are recorded and not mended, because every binding row is met
 with them:
@@ -203,11 +287,17 @@ with them:
   0.15 V (design review, L4 and D4).
 - Two bias_gen devices (xmn2, xmpnc) run in triode at the cold and
   low-supply corners, locked and crossed (doc/corners.rst).
-- CI takes 75 minutes on 8 cores, against an aim of 30.
 - The fine phase leaves about a tenth of the coarse error, because tau_f
   (122 to 136 ns) is set by the noise row, and the coarse dummy (5/8 of its
   switch) cancels part of what is left (design review, C5, D2 and D3).
+- The model's gain (first iteration after a load) and the transistors' (later
+  iterations) differ by up to 0.090 % at sf_cold, within the 0.1 % of the row
+  but with little margin.
+- The transistor decks replay the bench programs, which issue the same
+  transfers as the self-test sequencer, not a recording of the sequencer
+  itself (design review, E5).
+- CI time, above.
 
 doc/design_review.rst keeps the reviews of the plan and of its changes with
 the run that covers each finding, doc/failures.rst the design failures met so
-far, and doc/corners.rst the crossed corners.
+far, doc/corners.rst the crossed corners, and doc/datasheet.rst the datasheet.
