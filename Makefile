@@ -25,7 +25,7 @@ $(COSIM): $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # phase lines of the bench programs, replayed by every transient deck but pattern
-build/phases/%.vec: benches/phases/record.sv rtl/bench_program.sv rtl/ctrl_phase.sv
+build/phases/%.vec: benches/phases/record.sv $(RTL)
 	mkdir -p build/phases/$*
 	iverilog -g2012 -Precord.PROG=$(PROGRAM_$*) -o build/phases/$*/record.vvp $^
 	cd build/phases/$* && vvp -n record.vvp > record.log

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]
-RTL = [REPO / "rtl" / name for name in ("bench_program.sv", "ctrl_phase.sv")]
+RTL = [REPO / "rtl" / name for name in ("bank_cosim.sv", "bench_program.sv", "ctrl_phase.sv")]
 LINES = ("frame rd ld sr3 sr2 sr1 sr0 sf3 sf2 sf1 sf0 sc3 sc2 sc1 sc0 "
          "b3 b2 b1 b0 en3 en2 en1 en0").split()
 STOP_NS = 8000.0
@@ -43,8 +43,7 @@ def live_edges(folder):
     """The same lines from the logic in d_cosim, through phase_logic.inc."""
     cosim = folder / "build" / "cosim" / "bank_cosim.vvp"
     cosim.parent.mkdir(parents=True)
-    build = run(["iverilog", "-g2012", "-o", str(cosim), str(REPO / "rtl" / "bank_cosim.sv"),
-                 *map(str, RTL)])
+    build = run(["iverilog", "-g2012", "-o", str(cosim), *map(str, RTL)])
     assert build.returncode == 0, build.stderr
 
     include = (REPO / "benches" / "phase_logic.inc").read_text().replace("$ROOT", str(folder))

@@ -10,13 +10,8 @@ module record;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
-  logic [1:0] op;
-  logic [2:0] src;
-  logic [2:0] dst;
-  logic go;
-  logic [3:0] slot;
-  logic [3:0] en, b, sc, sf, sr;
-  logic ld, rd, frame;
+  logic [22:0] lines;
+  logic [22:0] written;
 
   initial begin
     #0.16;
@@ -30,39 +25,11 @@ module record;
 
   initial #212.5 rst_n = 1'b1;
 
-  bench_program program_driver (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .prog (PROG[2:0]),
-      .slot (slot),
-      .op   (op),
-      .src  (src),
-      .dst  (dst),
-      .go   (go)
+  // the d_cosim top itself, so its output vector keeps its bit order
+  bank_cosim logic_top (
+      .in ({PROG[2:0], rst_n, clk}),
+      .out(lines)
   );
-
-  ctrl_phase sequencer (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .op   (op),
-      .src  (src),
-      .dst  (dst),
-      .go   (go),
-      .en   (en),
-      .b    (b),
-      .sc   (sc),
-      .sf   (sf),
-      .sr   (sr),
-      .ld   (ld),
-      .rd   (rd),
-      .frame(frame),
-      .slot (slot)
-  );
-
-  // Same bit order as the d_cosim output vector
-  logic [22:0] lines;
-  logic [22:0] written;
-  assign lines = {frame, rd, ld, sr, sf, sc, b, en};
 
   integer fd;
 
