@@ -36,7 +36,7 @@ def read_frames(log):
 
 
 def _slope(pairs):
-    """Least-squares slope and intercept of frame A on frame B."""
+    """Least-squares slope of frame A on frame B."""
     b = [pair[0] for pair in pairs]
     a = [pair[1] for pair in pairs]
     b_mean = sum(b) / len(b)
@@ -44,13 +44,12 @@ def _slope(pairs):
     spread = sum((x - b_mean) ** 2 for x in b)
     if spread < 1.0:
         raise FitError("frames B span too little of the range to give a gain")
-    slope = sum((x - b_mean) * (y - a_mean) for x, y in zip(b, a)) / spread
-    return slope, a_mean - slope * b_mean
+    return sum((x - b_mean) * (y - a_mean) for x, y in zip(b, a)) / spread
 
 
 def iteration_map(frames):
     """Gain G and offsets {code: E0} of one iteration, from the R = 1 pairs."""
-    gain, _ = _slope([frames[code][1] for code in sorted(frames)])
+    gain = _slope([frames[code][1] for code in sorted(frames)])
     offsets = {code: frames[code][1][1] - gain * frames[code][1][0] for code in sorted(frames)}
     return gain, offsets
 
@@ -62,8 +61,8 @@ def repeat_gain(frames):
     and G at R = 1, and their ratio is G^5 whatever offset the codes share. An
     offset that grows with the code counts as gain, as in basalt.errsep.
     """
-    slope_1, _ = _slope([frames[code][1] for code in sorted(frames)])
-    slope_6, _ = _slope([frames[code][6] for code in sorted(frames)])
+    slope_1 = _slope([frames[code][1] for code in sorted(frames)])
+    slope_6 = _slope([frames[code][6] for code in sorted(frames)])
     ratio = slope_6 / slope_1
     if ratio <= 0:
         raise FitError("the slope changes sign between R = 1 and R = 6")

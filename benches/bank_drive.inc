@@ -3,9 +3,14 @@
 * includes phase_logic.inc (the logic in d_cosim) or phase_replay.inc (the
 * logic's phase lines replayed) for the digital lines dframe .. den0. Slot k of
 * a program starts at t0 + k 400 ns, with t0 = trst + 462.5 ns for a release
-* 12.5 ns before a rising clock edge. XSPICE sets trtol to 1 for a deck with
-* 'A' devices; each deck sets its own with xtrtol (a second .option does not
-* override the first).
+* 12.5 ns before a rising clock edge.
+*
+* XSPICE sets trtol to 1 for a deck with 'A' devices, and each deck sets its
+* own with xtrtol, because a second .option does not override the first. The
+* bridges need no truncation control, and 14 takes about 30 % fewer time
+* points; it moves a mismatch sample of the fpn deck by at most 0.008 % FS from
+* a run at reltol 1e-6 with steps up to 0.5 ns (fast_hot, code 128, four
+* samples). The hold deck keeps 1.
 
 * phase lines at the bank's pins, 0.3 ns edges
 aout [dframe drd dld dsr3 dsr2 dsr1 dsr0 dsf3 dsf2 dsf1 dsf0

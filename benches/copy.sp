@@ -23,11 +23,6 @@ vdd vdd 0 {vdd}
 .include "$ROOT/benches/bank_drive.inc"
 .include "$ROOT/benches/phase_replay.inc"
 .model phases d_source(input_file="$ROOT/build/phases/copy.vec")
-
-* trtol 14 in place of XSPICE's 1 (the bridges need no truncation control)
-* takes about 30 % fewer time points, and moves a mismatch sample of the
-* fpn deck by at most 0.008 % FS from a run at reltol 1e-6 with steps up to
-* 0.5 ns (fast_hot, code 128, four samples).
 .option xtrtol=14
 
 * 255 for the full-scale read in slot 0, the code from slot 1

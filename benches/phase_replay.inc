@@ -1,5 +1,5 @@
 * phase lines of the logic replayed from a d_source vector file
-* `make phases` records each bench program from the same RTL with the clock
+* `make rtl` records each bench program from the same RTL with the clock
 * and output delay of phase_logic.inc and a reset release at 212.5 ns, so a
 * deck that includes this sets trst = 212.5 ns and names the file in its own
 * .model phases d_source(input_file = ...). The logic takes nothing from the

@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 // Real-number model of the S2I registers of one processing element and of a
-// 16 by 16 array of them (copy_array with ROWS = COLS = 1 is one element). A transfer follows the error model of the
-// register-copy error characterisation paper (section II, equation (2)),
+// 16 by 16 array of them (copy_array with ROWS = COLS = 1 is one element). A
+// transfer follows the error model of the register-copy error
+// characterisation paper (section II, equation (2)),
 // written per transfer in frame levels l (% of full scale, sign restored):
 //
 //   l_dst = G_t l_src + E0_t(c) + delta_ij,dst + eps_ij(t)
@@ -13,8 +14,9 @@
 // each element and register, eps a fresh draw for every transfer, each from
 // one seeded generator; their per-transfer sigmas are the per-iteration figures
 // over sqrt(1 + G). The phase lines come from ctrl_phase: a register stores
-// when its sf falls, from the input cell if ld is high, otherwise from the
-// register whose bus switch is on, and a frame is taken when frame rises.
+// when its sf falls what was on the bus when its sf rose (the input cell if
+// ld was high, otherwise the register whose bus switch was on), and a frame
+// is taken when frame rises.
 
 // Parameters from the model bench, one "name value..." line each, and comment
 // lines that start with "# "

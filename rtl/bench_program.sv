@@ -65,6 +65,9 @@ module bench_program (
   // the start) that each entry covers, which the SPICE decks use for timing.
   function automatic entry_t program_entry(input logic [2:0] number, input logic [6:0] index);
     entry_t e;
+    logic [6:0] position;
+    // place within a code's 20 entries of PROG_REPEATS
+    position = (index - 7'd2) % 7'd20;
     e = stop();
     case (number)
       PROG_PATTERN:
@@ -192,7 +195,7 @@ module bench_program (
         if (index == 7'd0) e = read(INPUT_CELL); // 0     code 255
         else if (index == 7'd1) e = read(NOTHING); // 1   V0, first code settles
         else if (index < 7'd102)
-          case ((index - 7'd2) % 7'd20)          // 2 + 20k ...
+          case (position)                        // 2 + 20k ...
             7'd0: e = load(0);                   //       code k
             7'd1: e = read(0);                   //       frame B, R = 1
             7'd2: e = copy(0, 1);
@@ -202,7 +205,7 @@ module bench_program (
             7'd6: e = read(0);                   //       frame B, R = 6
             7'd19: e = read(0);                  //       frame A, R = 6, next code settles
             default:
-              e = ((index - 7'd2) % 7'd20) % 7'd2 == 7'd1 ? copy(0, 1) : copy(1, 0);
+              e = position[0] ? copy(0, 1) : copy(1, 0);
           endcase
 
       default: e = stop();
