@@ -1,12 +1,14 @@
 """Draws the core (four S2I registers on the copy bus) into build/gds/core.gds."""
 
 import argparse
-import math
 import os
 import subprocess
 from pathlib import Path
 
 import gdstk
+
+from devices import (LAYERS, Shapes, box, contact_head, diffusion, finger_step, label, merge_spans, mim,
+                     resistor, snap, square, tap_bar, tap_rail)
 
 # Device sizes, copied from spice/s2i_register.spice and spice/copy_bus.spice:
 # model, W (um), L (um), fingers
@@ -155,12 +157,10 @@ BAND_GAP = 0.6
 MIM_CLEARANCE = 1.6
 CAP_CLEARANCE = 1.0
 
-# Band geometry. Poly resistors keep 0.48 um from the rails' taps and between
-# strips, and their contact heads are 2.16 um long. The capacitor's gate contact
-# and diffusion sit just above the lower rail, the MIM's landing well under capm.
+# Band geometry. Poly resistors keep 0.48 um from the rails' taps. The
+# capacitor's gate contact and diffusion sit just above the lower rail, the
+# MIM's landing well under capm.
 RES_CLEAR = 0.7
-RES_SPACE = 0.48
-RES_HEAD = 2.16
 CAP_GATE = 0.75
 CAP_BOTTOM = 1.1
 MIM_LANDING = 1.0
@@ -182,42 +182,9 @@ GLOBAL = {"vcasn", "vref", "vcasp", "vbp", "bus"}
 TRACK_ORDER = ["x", "df", "dc", "px", "cancel"]
 PORTS = ["en", "sc", "sf", "sr", "b"]
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
-    "polyres": (66, 13), "rpm": (86, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-}
-LABELS = {"met1": (68, 5), "met2": (69, 5)}
 SUPPLY = {"vdd", "vss"}
-GRID = 0.005
 TRACK_PITCH = 0.46
 MARGIN = 0.5
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x0, x1, y0, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                             (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
-
-
-def square(cell, layer, x, y, size):
-    box(cell, layer, x - size / 2, x + size / 2, y - size / 2, y + size / 2)
-
-
-def merge_spans(spans, gap):
-    merged = []
-    for start, end in sorted(spans):
-        if merged and start - merged[-1][1] < gap:
-            merged[-1][1] = max(merged[-1][1], end)
-        else:
-            merged.append([start, end])
-    return merged
 
 
 class Row:
@@ -252,9 +219,7 @@ class Row:
         self.shapes.append((layer, x0, x1, y0, y1))
 
     def contact_head(self, x, y):
-        self.add("poly", x - 0.165, x + 0.165, y - 0.165, y + 0.165)
-        self.add("licon", x - 0.085, x + 0.085, y - 0.085, y + 0.085)
-        self.add("li", x - 0.085, x + 0.085, y - 0.18, y + 0.18)
+        contact_head(self.add, x, y)
         self.heads.append((x, y))
 
     def to_rail(self, x, y):
@@ -270,10 +235,10 @@ class Row:
             # storage strap clear of the sources, which rise to the band
             nets = [drain if (fingers - k) % 2 == 0 else source for k in range(fingers + 1)]
         storage = [net in STORAGE for net in nets]
-        gap = max(0.055, math.ceil((self.pitch - 0.17 - l) / 2 / GRID - 1e-6) * GRID)
+        gap, step = finger_step(l, self.pitch)
         if any(storage) and not all(storage):
             gap = max(gap, SWITCH_GAP)
-        step = 0.17 + 2 * gap + l
+            step = 0.17 + 2 * gap + l
         diff_end = 0.29 + fingers * step
         first = 0.23 + gap
         last = first + (fingers - 1) * step + l
@@ -299,19 +264,12 @@ class Row:
             self.add(layer, at(u0), at(u1), y0, y1)
 
         # diffusion and its contacts
-        rect("diff", 0, diff_end, 0, finger)
-        count = max(1, int((finger - 0.29) / 0.34 + 1e-6) + 1)
-        bottom = snap((finger - 0.17 - (count - 1) * 0.34) / 2)
-        top = bottom + 0.17 + (count - 1) * 0.34 + 0.095
+        bottom, _ = diffusion(rect, diff_end, finger, [0.145 + k * step for k in range(fingers + 1)])
         # a gate head below the device keeps li spacing (0.17 um) from the
         # contacts' li, which reaches 0.095 um under the lowest contact row
         head_y = min(-0.35, snap(bottom - 0.095 - 0.17 - 0.18)) if below else self.head
         for k, net in enumerate(nets):
             u = 0.145 + k * step
-            for i in range(count):
-                y = bottom + 0.085 + i * 0.34
-                rect("licon", u - 0.085, u + 0.085, y - 0.085, y + 0.085)
-            rect("li", u - 0.085, u + 0.085, bottom - 0.095, top)
             if net in SUPPLY:
                 self.to_rail(at(u), bottom)
             elif net in LOCAL and self.kind == "n":
@@ -384,17 +342,10 @@ class Row:
         # guard rings, their bottom bars on the channel side
         bottom, top = -0.86, self.wmax + 0.9
         for ring, outer in self.guards:
-            for x0, x1, y0, y1 in ((ring, outer, bottom, bottom + 0.41),
-                                   (ring, ring + 0.41, bottom, top),
-                                   (outer - 0.41, outer, bottom, top)):
-                frame("tap", x0, x1, y0, y1)
-                frame("li", x0, x1, y0, y1)
-                if x1 - x0 > y1 - y0:
-                    for i in range(int((x1 - x0 - 1.23) / 0.34) + 1):
-                        frame("licon", x0 + 0.53 + i * 0.34, x0 + 0.7 + i * 0.34, y0 + 0.12, y0 + 0.29)
-                else:
-                    for i in range(int((self.wmax + 0.4 - y0 - 0.29) / 0.34) + 1):
-                        frame("licon", x0 + 0.12, x0 + 0.29, y0 + 0.12 + i * 0.34, y0 + 0.29 + i * 0.34)
+            for bar in ((ring, outer, bottom, bottom + 0.41),
+                        (ring, ring + 0.41, bottom, top),
+                        (outer - 0.41, outer, bottom, top)):
+                tap_bar(frame, *bar)
 
         # implants and well; the rings cut the device implant
         device_implant, tap_implant = ("nsdm", "psdm") if self.kind == "n" else ("psdm", "nsdm")
@@ -414,13 +365,14 @@ class Row:
             frame("nwell", 0, width, -0.3, self.wmax + 1.32)
 
 
-class Band:
+class Band(Shapes):
     """Passive devices in their own frame, the lower vss rail at y = 0 and the
     upper one at y = height. Terminals are where a metal 2 line from below lands."""
 
     def __init__(self, names, height):
+        super().__init__()
         self.height = height
-        self.shapes, self.polygons, self.terminals, self.keepout = [], [], [], []
+        self.terminals, self.keepout = [], []
         x = MARGIN
         for name in names.split():
             if name.startswith("@"):
@@ -440,9 +392,6 @@ class Band:
             x += BAND_GAP
         self.width = x - BAND_GAP + MARGIN
 
-    def add(self, layer, x0, x1, y0, y1):
-        self.shapes.append((layer, x0, x1, y0, y1))
-
     def landing(self, net, x, y):
         """mcon, met1 and via1 on local interconnect, for a metal 2 line from below."""
         self.add("mcon", x - 0.085, x + 0.085, y - 0.085, y + 0.085)
@@ -451,71 +400,24 @@ class Band:
         self.terminals.append((net, x, y))
 
     def resistor(self, x, name, mirror):
-        """A res_high_po snake between two dummy strips, under one rpm. The first
-        finger starts at its first net at the bottom."""
+        """A res_high_po snake standing on the band, its first net landed at the
+        bottom, its last net and its dummies tied to the rails."""
         w, length = RESISTORS[name]
         first_net, last_net = TERMINALS[name].split()
-        pitch = w + RES_SPACE
+        assert last_net == "vss"
         bottom = RES_CLEAR
-
-        # Magic reports the length between the contact cuts and counts each
-        # corner of a bend as half a square, so the fingers are cut to give
-        # exactly the schematic's L
-        def reported(fingers, span):
-            return fingers * span + (fingers - 1) * (pitch - 2 * w) - 2 * RES_HEAD + 2 * 0.08
-
-        span_max = self.height - 2 * RES_CLEAR
-        fingers = 1
-        while reported(fingers, span_max) < length:
-            fingers += 1
-        span = snap((length - reported(fingers, 0)) / fingers)
-        top = bottom + span
-
-        def left(column):
-            return x + 0.2 + column * pitch
-
-        def head(column, end, direction):
-            """Contact head of a strip at its end y = end, running into it along direction."""
-            x0 = left(column)
-            inner = end + direction * (RES_HEAD - 0.08)
-            self.add("licon", x0 + (w - 0.19) / 2, x0 + (w + 0.19) / 2, end + direction * 0.08, inner)
-            self.add("li", x0, x0 + w, end, end + direction * RES_HEAD)
-            return gdstk.rectangle((x0, min(end, inner)), (x0 + w, max(end, inner)))
-
-        # snake, dummies and their heads
-        poly, heads = [], []
-        columns = [fingers - k if mirror else k + 1 for k in range(fingers)]
-        for k, column in enumerate(columns):
-            poly.append(gdstk.rectangle((left(column), bottom), (left(column) + w, top)))
-            if k + 1 < fingers:
-                link = (top - w, top) if k % 2 == 0 else (bottom, bottom + w)
-                low, high = sorted((left(column), left(columns[k + 1])))
-                poly.append(gdstk.rectangle((low, link[0]), (high + w, link[1])))
-        heads.append(head(columns[0], bottom, 1))
-        end_at_top = fingers % 2 == 1
-        heads.append(head(columns[-1], top if end_at_top else bottom, -1 if end_at_top else 1))
-        self.landing(first_net, left(columns[0]) + w / 2, bottom + 0.3)
-        last = left(columns[-1])
-        if end_at_top:
+        snake = resistor(self, x, w, length, bottom, self.height - 2 * RES_CLEAR, mirror, (0, self.height))
+        top = snake["top"]
+        self.landing(first_net, snake["first"] + w / 2, bottom + 0.3)
+        last = snake["last"]
+        if snake["end_at_top"]:
             self.add("li", last, last + w, top, self.height)
         else:
             self.add("li", last, last + w, 0, bottom)
-        for column in (0, fingers + 1):
-            poly.append(gdstk.rectangle((left(column), bottom), (left(column) + w, top)))
-            heads.append(head(column, bottom, 1))
-            heads.append(head(column, top, -1))
-            self.add("li", left(column), left(column) + w, 0, bottom)
-            self.add("li", left(column), left(column) + w, top, self.height)
-        poly = gdstk.boolean(poly, [], "or")
-        self.polygons += [("poly", shape) for shape in poly]
-        self.polygons += [("polyres", shape) for shape in gdstk.boolean(poly, heads, "not")]
-
-        # implants and markers over the whole row, psdm on into the rails
-        right = left(fingers + 1) + w
-        self.add("psdm", x + 0.2 - 0.11, right + 0.11, 0, self.height)
-        self.add("npc", x + 0.2 - 0.095, right + 0.095, bottom - 0.095, top + 0.095)
-        self.add("rpm", x, right + 0.2, bottom - 0.2, top + 0.2)
-        return right + 0.2
+        for strip in (snake["strips"][0], snake["strips"][-1]):
+            self.add("li", strip, strip + w, 0, bottom)
+            self.add("li", strip, strip + w, top, self.height)
+        return snake["right"]
 
     def mos_capacitor(self, x, name):
         """An NMOS with drain and source on the upper rail and its gate contact below."""
@@ -524,14 +426,12 @@ class Band:
         assert drain in SUPPLY and source in SUPPLY
         diff_end = 0.29 + 0.28 + l
         x0, y0 = x + 0.18, CAP_BOTTOM
-        self.add("diff", x0, x0 + diff_end, y0, y0 + w)
+        columns = (0.145, diff_end - 0.145)
+        low, top = diffusion(lambda layer, u0, u1, v0, v1: self.add(layer, x0 + u0, x0 + u1, y0 + v0, y0 + v1),
+                             diff_end, w, columns)
         count = int((w - 0.29) / 0.34 + 1e-6) + 1
-        low = snap((w - 0.17 - (count - 1) * 0.34) / 2)
-        for u in (0.145, diff_end - 0.145):
-            for i in range(count):
-                y = y0 + low + 0.085 + i * 0.34
-                self.add("licon", x0 + u - 0.085, x0 + u + 0.085, y - 0.085, y + 0.085)
-            self.add("li", x0 + u - 0.085, x0 + u + 0.085, y0 + low - 0.095, self.height)
+        for u in columns:
+            self.add("li", x0 + u - 0.085, x0 + u + 0.085, y0 + top, self.height)
 
         # gate, its contact under the diffusion
         center = x0 + 0.285 + l / 2
@@ -563,15 +463,8 @@ class Band:
         assert bottom_net == "vss"
         x0, y1 = x + 0.2, self.height - 0.35
         y0 = y1 - l
-        self.add("capm", x0, x0 + w, y0, y1)
+        mim(self.add, x0, y0, w, l)
         self.add("met3", x, x0 + w + 0.2, y0 - 0.2, self.height + 0.2)
-        count = [int((size - 0.8) / 0.4 + 1e-6) + 1 for size in (w, l)]
-        start = [origin + (size - 0.2 - (n - 1) * 0.4) / 2 for origin, size, n in zip((x0, y0), (w, l), count)]
-        for i in range(count[0]):
-            for j in range(count[1]):
-                u, v = start[0] + i * 0.4, start[1] + j * 0.4
-                self.add("via3", u, u + 0.2, v, v + 0.2)
-        self.add("met4", x0 + 0.195, x0 + w - 0.195, y0 + 0.195, y1 - 0.195)
 
         # bottom plate to the rail
         for i in range(int((w - 0.2) / 0.6) + 1):
@@ -589,25 +482,6 @@ class Band:
         self.add("met2", u - 0.14, u + 0.14, MIM_LANDING - 0.185, MIM_LANDING + 0.185)
         self.terminals.append((top_net, u, MIM_LANDING))
         return x0 + w + 0.2
-
-    def emit(self, cell, origin):
-        for layer, x0, x1, y0, y1 in self.shapes:
-            box(cell, layer, x0, x1, origin + y0, origin + y1)
-        for layer, shape in self.polygons:
-            points = [(snap(x), snap(origin + y)) for x, y in shape.points]
-            cell.add(gdstk.Polygon(points, *LAYERS[layer]))
-
-
-def rail(cell, y, width, kind):
-    box(cell, "tap", 0.2, width - 0.2, y - 0.205, y + 0.205)
-    box(cell, "psdm" if kind == "n" else "nsdm", 0, width, y - 0.33, y + 0.33)
-    box(cell, "li", 0, width, y - 0.205, y + 0.205)
-    box(cell, "met1", 0, width, y - 0.24, y + 0.24)
-    for i in range(int((width - 0.8) / 0.34) + 1):
-        square(cell, "licon", 0.4 + i * 0.34, y, 0.17)
-    for i in range(int((width - 0.6) / 0.36) + 1):
-        square(cell, "mcon", 0.3 + i * 0.36, y, 0.17)
-
 
 def stub(cell, layer, x, y_pad, y_track):
     """A vertical wire from a pad to its track, with the vias at both ends."""
@@ -748,11 +622,11 @@ def build(name, row_names, band_names, register=None):
     cell = gdstk.Cell(name)
     for key, row in rows.items():
         row.emit(cell, origin[key], sign[key], width)
-    rail(cell, 0, width, "p")
-    rail(cell, vss_rail, width, "n")
-    rail(cell, band_rail, width, "n")
-    rail(cell, vdd_rail, width, "p")
-    band.emit(cell, vss_rail)
+    tap_rail(cell, 0, width, "p")
+    tap_rail(cell, vss_rail, width, "n")
+    tap_rail(cell, band_rail, width, "n")
+    tap_rail(cell, vdd_rail, width, "p")
+    band.emit(cell, 0, vss_rail)
     for x in (0, width - 0.4):
         box(cell, "met1", x, x + 0.4, vss_rail, band_rail)
     for net, x, y in band.terminals:
@@ -791,20 +665,17 @@ def draw():
     core.add(gdstk.Reference(bus_end, (4 * pitch, 0)))
 
     # ports, labelled on the metal that they name
-    def label(text, x, y, layer="met2"):
-        core.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABELS[layer][0], texttype=LABELS[layer][1]))
-
     for k in range(4):
         for port in PORTS:
             x, y = slice_["labels"][port]
-            label(f"{port}{k}", k * pitch + x, y)
+            label(core, f"{port}{k}", k * pitch + x, y, "met2")
     for net in ("vbp", "vcasp", "vcasn", "vref"):
-        label(net, 1.0, slice_["labels"][net][1])
+        label(core, net, 1.0, slice_["labels"][net][1], "met2")
     for net in ("ld", "rd", "xin", "xrd"):
         x, y = end["labels"][net]
-        label(net, 4 * pitch + x, y)
+        label(core, net, 4 * pitch + x, y, "met2")
     for net in ("vdd", "vss"):
-        label(net, 1.0, slice_["labels"][net][1], "met1")
+        label(core, net, 1.0, slice_["labels"][net][1], "met1")
     return core, register, bus_end
 
 
