@@ -14,9 +14,21 @@ PROGRAM_fpn = 4
 PROGRAM_repeats = 5
 PHASES = $(foreach name,copy gain hold fpn repeats,build/phases/$(name).vec)
 
-.PHONY: all rtl gmid layout layout-plot datasheet-plots test signoff check bench crossed clean
+.PHONY: all demo rtl gmid layout layout-plot datasheet-plots test signoff check bench crossed clean
 
 all: rtl gmid layout
+
+# the element's main job at typical, in about a minute: four codes written
+# into the registers and read back through the readout
+demo: rtl layout
+	@mkdir -p build
+	@signoff sim signoff/bank.toml pattern --corner typical --out build/demo > build/demo.log 2>&1 \
+	  || { cat build/demo.log; exit 1; }
+	@awk -F' = ' 'BEGIN { print "register  code written  input cell read  register read back" } \
+	  /^reg[0-3]_code_written = / { written = $$2 } /^reg[0-3]_code_direct = / { direct = $$2 } \
+	  /^reg[0-3]_code_read = / { printf "%-8s  %12d  %15.1f  %18.1f\n", substr($$1, 1, 4), written, direct, $$2 }' \
+	  build/demo/spec/pattern/typical/run.log
+	@grep '^row pattern_typical' build/demo.log
 
 rtl: $(COSIM) $(PHASES)
 
@@ -36,13 +48,17 @@ gmid:
 	$(PYTHON) -m basalt.gmid sweep --out build/gmid
 	$(PYTHON) -m basalt.gmid plot --tables build/gmid --out doc/plots/gmid.png
 
-# core layout into build/gds/core.gds; layout-plot also remakes the committed
-# doc/plots/core_layout.png
+# every drawn block into build/gds/BLOCK.gds; layout-plot also remakes the
+# committed doc/plots/BLOCK_layout.png
 layout:
 	$(PYTHON) layout/core_layout.py --out build/gds/core.gds
+	$(PYTHON) layout/input_cell.py --out build/gds/input_cell.gds
+	$(PYTHON) layout/readout.py --out build/gds/readout.gds
 
 layout-plot:
 	$(PYTHON) layout/core_layout.py --out build/gds/core.gds --png doc/plots/core_layout.png
+	$(PYTHON) layout/input_cell.py --out build/gds/input_cell.gds --png doc/plots/input_cell_layout.png
+	$(PYTHON) layout/readout.py --out build/gds/readout.gds --png doc/plots/readout_layout.png
 
 # the datasheet's plots from a whole run of signoff/bank.toml (make signoff)
 RUN ?= build/signoff/bank

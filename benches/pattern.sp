@@ -101,5 +101,28 @@ let vout_0_pos = frames[6]
 let vout_0_neg = frames[20]
 echo "vout_0_dir_v = $&vout_0_pos"
 echo "vout_0_reg_v = $&vout_0_neg"
+
+* codes against the full-scale read: the input cell read straight, and each
+* register read back with its sign restored
+let direct0 = dir_b / vfs * 255
+let direct1 = dir_a / vfs * 255
+let direct2 = dir_d / vfs * 255
+let direct3 = dir_c / vfs * 255
+let read0 = -(frames[19] - v0) / vfs * 255
+let read1 = (frames[20] - v0) / vfs * 255
+let read2 = -(frames[21] - v0) / vfs * 255
+let read3 = (frames[22] - v0) / vfs * 255
+echo "reg0_code_written = 255"
+echo "reg0_code_direct = $&direct0"
+echo "reg0_code_read = $&read0"
+echo "reg1_code_written = 0"
+echo "reg1_code_direct = $&direct1"
+echo "reg1_code_read = $&read1"
+echo "reg2_code_written = 85"
+echo "reg2_code_direct = $&direct2"
+echo "reg2_code_read = $&read2"
+echo "reg3_code_written = 170"
+echo "reg3_code_direct = $&direct3"
+echo "reg3_code_read = $&read3"
 .endc
 .end

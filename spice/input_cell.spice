@@ -12,7 +12,9 @@ xmnd ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 * 0.1 V at full scale
 xmg1 g1 vbr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=20 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xmg2 vg vbr g1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=20 ad=0.32 as=0.32 pd=2.78 ps=2.78
-xmgr vg vg sr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8/1 drawn as fingers of 4/1, in the model bin of the common-gate fingers
+xmgra vg vg sr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgrb vg vg sr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrfix sr vss vss sky130_fd_pr__res_high_po w=0.35 l=480
 * vg sees about 0.5 Mohm. Each code step couples a few fC into it from icode and dn,
 * and with a small capacitance the line would come back over microseconds and
@@ -20,22 +22,34 @@ xrfix sr vss vss sky130_fd_pr__res_high_po w=0.35 l=480
 * that under 1 nA.
 xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* input: the diode carries the code current plus 0.66 uA
+* input: the diode carries the code current plus about 0.6 uA
 * The standing current keeps the common-gate device and the diode away from
 * zero current at code 0. The mirror is kept small (W/L = 0.2 at 3.5 um2) so
 * that the diode node settles with a time constant near 30 ns at 0.66 uA.
 xmd pd dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmdc dn vcasp pd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmcg dn vg icode vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xms icode ns vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdca dn vcasp pd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdcb dn vcasp pd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcga dn vg icode vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcgb dn vg icode vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcgc dn vg icode vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcgd dn vg icode vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8/2 drawn as two fingers of the diode's 4/2: a single 8/2 falls in another
+* model bin and sinks 13 % more than twice the diode
+xmsa icode ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsb icode ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output: the mirror copy less a replica of the standing current
 * The replica sink sits under its own common-gate device, so its drain is at
 * the level of icode at code 0 and the two sinks match there.
 xmo po dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmoc out vcasp po vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmco out vg so vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmso so ns vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmoca out vcasp po vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmocb out vcasp po vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmcoa out vg so vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcob out vg so vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcoc out vg so vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcod out vg so vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsoa so ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsob so ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Between loads the output current is dumped to vss. Left open, out would rise
 * to vdd and xmo would fall into zero-current triode, and its gate charge
@@ -44,7 +58,4 @@ xld1 ldb ld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xld2 ldb ld vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xdump out ldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire load estimates
-cwout out vss 3f
-cwin icode vss 2f
 .ends input_cell

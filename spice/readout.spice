@@ -34,6 +34,4 @@ xmpoc vout vcasp po vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd
 * output cascode still has room at 1.62 V
 xrl vout vss vss sky130_fd_pr__res_high_po w=0.35 l=140
 
-* wire load estimate
-cwin in vss 2f
 .ends readout
