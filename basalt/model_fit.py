@@ -3,7 +3,8 @@
 Frames are in % of full scale with the sign restored, as the decks print them.
 One copy iteration maps frame B to frame A as A = G B + E0(c); G is the part
 that is linear in the signal, as in basalt.errsep, and E0(c) what is left at
-each code.
+each code. The first iteration after a load has its own map (G_1, E0_1(c)),
+because the transistors lose more in it than in the iterations that follow.
 """
 
 import math
@@ -69,8 +70,30 @@ def repeat_gain(frames):
     return ratio ** (1 / 5)
 
 
-def parameter_file(gain, offsets, fpn_sigma, noise, seed):
-    """The register model's parameter file."""
+def first_and_steady(frames):
+    """The first iteration's map and the steady one, from the pairs at R = 1 and 6.
+
+    The R = 1 pairs give G_1 and E0_1(c). At R = 6 the first iteration takes
+    B to G_1 B + E0_1(c), and five steady ones follow, so
+
+        A_6 = G^5 (G_1 B + E0_1(c)) + S_5(G) E0(c),  S_5(G) = 1 + G + ... + G^4,
+
+    and G^5 is the ratio of the two slopes, as in repeat_gain. Returns
+    (G_1, {code: E0_1}, G, {code: E0}).
+    """
+    gain_first, offsets_first = iteration_map(frames)
+    gain = repeat_gain(frames)
+    count = sum(gain ** y for y in range(5))
+    offsets = {}
+    for code in sorted(frames):
+        b, a = frames[code][6]
+        offsets[code] = (a - gain ** 5 * (gain_first * b + offsets_first[code])) / count
+    return gain_first, offsets_first, gain, offsets
+
+
+def parameter_file(gain, offsets, fpn_sigma, noise, seed, first=None):
+    """The register model's parameter file. first is (G_1, {code: E0_1}) at
+    the same codes as offsets; without it the first iteration is a steady one."""
     codes = sorted(offsets)
     lines = [
         "# register model parameters, written by the model bench from transistor runs",
@@ -78,6 +101,16 @@ def parameter_file(gain, offsets, fpn_sigma, noise, seed):
         f"offset_points {len(codes)}",
         "offset_code " + " ".join(str(code) for code in codes),
         "offset_pct " + " ".join(f"{offsets[code]:.6f}" for code in codes),
+    ]
+    if first:
+        gain_first, offsets_first = first
+        if sorted(offsets_first) != codes:
+            raise FitError("the first iteration's offsets are at other codes")
+        lines += [
+            f"gain_first {gain_first:.9f}",
+            "offset_first_pct " + " ".join(f"{offsets_first[code]:.6f}" for code in codes),
+        ]
+    lines += [
         f"fpn_sigma_pct {fpn_sigma:.6f}",
         f"noise_pct {noise:.6f}",
         f"seed {seed}",

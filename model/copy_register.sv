@@ -10,7 +10,9 @@
 //
 // G_t = sqrt(G) and E0_t(c) = E0(c) / (1 + G_t), so that one iteration (two
 // transfers, Y <- X and X <- Y) has the per-iteration gain G and offset E0(c)
-// that the transistors show. c is the code of l_src. delta is a fixed draw for
+// that the transistors show. A load and the first iteration after it (the
+// content's first two hops) take G_1 and E0_1(c) in their place, because the
+// transistors lose more there than in later iterations. c is the code of l_src. delta is a fixed draw for
 // each element and register, eps a fresh draw for every transfer, each from
 // one seeded generator; their per-transfer sigmas are the per-iteration figures
 // over sqrt(1 + G). The phase lines come from ctrl_phase: a register stores
@@ -26,7 +28,10 @@ module copy_parameters #(
   localparam integer MAX_CODES = 17;
 
   real gain;
+  real gain_first;
   real offset_pct[0:MAX_CODES-1];
+  real offset_first_pct[0:MAX_CODES-1];
+  logic first_given;
   real offset_code[0:MAX_CODES-1];
   integer offset_points;
   real fpn_sigma_pct;
@@ -34,6 +39,7 @@ module copy_parameters #(
   integer seed;
 
   real gain_t;
+  real gain_first_t;
   real sigma_delta_t;
   real sigma_eps_t;
 
@@ -43,19 +49,31 @@ module copy_parameters #(
   endfunction
 
   // E0_t(c), linear between the measured codes and flat beyond them
-  function automatic real offset_t(input real level);
+  function automatic real offset_at(input integer k, input logic first);
+    return first ? offset_first_pct[k] : offset_pct[k];
+  endfunction
+
+  function automatic real offset_t(input real level, input logic first);
     real c;
     real e;
     integer k;
     c = code_of(level);
-    e = offset_pct[0];
-    if (c >= offset_code[offset_points-1]) e = offset_pct[offset_points-1];
+    e = offset_at(0, first);
+    if (c >= offset_code[offset_points-1]) e = offset_at(offset_points - 1, first);
     else
       for (k = 0; k < offset_points - 1; k = k + 1)
         if (c >= offset_code[k] && c < offset_code[k+1])
-          e = offset_pct[k] + (offset_pct[k+1] - offset_pct[k])
+          e = offset_at(k, first) + (offset_at(k + 1, first) - offset_at(k, first))
               * (c - offset_code[k]) / (offset_code[k+1] - offset_code[k]);
-    return e / (1.0 + gain_t);
+    return e / (1.0 + (first ? gain_first_t : gain_t));
+  endfunction
+
+  // One transfer without its draws, for a content that has made hops hops
+  // since it left the input cell (a load is hop 0)
+  function automatic real transfer_level(input real level, input integer hops);
+    logic first;
+    first = hops <= 2;
+    return (first ? gain_first_t : gain_t) * level + offset_t(level, first);
   endfunction
 
   // Read
@@ -72,6 +90,7 @@ module copy_parameters #(
     offset_points = 1;
     offset_code[0] = 0.0;
     offset_pct[0] = 0.0;
+    first_given = 1'b0;
     fd = $fopen(PARAMS, "r");
     if (fd == 0) begin
       $fatal(1, "copy_parameters: cannot open %0s", PARAMS);
@@ -81,6 +100,10 @@ module copy_parameters #(
       if (status == 1) begin
         if (name == "#") status = ($fgets(comment, fd) > 0);
         else if (name == "gain") status = $fscanf(fd, "%f", gain);
+        else if (name == "gain_first") begin
+          status = $fscanf(fd, "%f", gain_first);
+          first_given = 1'b1;
+        end
         else if (name == "fpn_sigma_pct") status = $fscanf(fd, "%f", fpn_sigma_pct);
         else if (name == "noise_pct") status = $fscanf(fd, "%f", noise_pct);
         else if (name == "seed") status = $fscanf(fd, "%d", seed);
@@ -93,6 +116,8 @@ module copy_parameters #(
           for (k = 0; k < offset_points; k = k + 1) status = $fscanf(fd, "%f", offset_code[k]);
         else if (name == "offset_pct")
           for (k = 0; k < offset_points; k = k + 1) status = $fscanf(fd, "%f", offset_pct[k]);
+        else if (name == "offset_first_pct")
+          for (k = 0; k < offset_points; k = k + 1) status = $fscanf(fd, "%f", offset_first_pct[k]);
         else begin
           $fatal(1, "copy_parameters: unknown name %0s in %0s", name, PARAMS);
         end
@@ -102,7 +127,14 @@ module copy_parameters #(
       end
     end
     $fclose(fd);
+
+    // without a first iteration of its own, every iteration is a steady one
+    if (!first_given) begin
+      gain_first = gain;
+      for (k = 0; k < MAX_CODES; k = k + 1) offset_first_pct[k] = offset_pct[k];
+    end
     gain_t = $sqrt(gain);
+    gain_first_t = $sqrt(gain_first);
     sigma_delta_t = fpn_sigma_pct / $sqrt(1.0 + gain);
     sigma_eps_t = noise_pct / $sqrt(1.0 + gain);
   end
@@ -138,15 +170,16 @@ module copy_array #(
   integer mismatch_state;
   integer noise_state;
   logic [3:0] inverted;
+  integer hops[0:3];
 
   real frame_pct[0:ELEMENTS-1];
   integer frames_taken;
   integer misuse_count;
 
   // The transfer equation, in frame levels
-  function automatic real transfer(input real l_src, input real delta_dst, input real normal);
-    return params.gain_t * l_src + params.offset_t(l_src) + delta_dst
-           + params.sigma_eps_t * normal;
+  function automatic real transfer(input real l_src, input integer hops_dst, input real delta_dst,
+                                   input real normal);
+    return params.transfer_level(l_src, hops_dst) + delta_dst + params.sigma_eps_t * normal;
   endfunction
 
   // Unit normal draws at a resolution of 1e-6. One generator serves the whole
@@ -159,6 +192,7 @@ module copy_array #(
     frames_taken = 0;
     misuse_count = 0;
     inverted = 4'b0;
+    for (k = 0; k < 4; k = k + 1) hops[k] = 0;
     for (k = 0; k < 4 * ELEMENTS; k = k + 1) level[k] = 0.0;
     // after copy_parameters has read its file
     #1;
@@ -194,13 +228,16 @@ module copy_array #(
   // A register stores what was on the bus when its sf rose
   task automatic store(input integer r);
     integer e;
+    integer hops_dst;
     real l_src;
+    hops_dst = (source_of[r] < 4) ? hops[source_of[r]] + 1 : 0;
     for (e = 0; e < ELEMENTS; e = e + 1) begin
       if (source_of[r] == INPUT_CELL) l_src = code * 100.0 / 255.0;
       else if (source_of[r] == NOTHING) l_src = 0.0;
       else l_src = level[4*e+source_of[r]];
-      level[4*e+r] = transfer(l_src, delta[4*e+r], `UNIT_NORMAL(noise_state));
+      level[4*e+r] = transfer(l_src, hops_dst, delta[4*e+r], `UNIT_NORMAL(noise_state));
     end
+    hops[r] = hops_dst;
     // the input cell reads inverted, like a register after an even count
     inverted[r] = (source_of[r] < 4) ? ~inverted[source_of[r]] : 1'b0;
   endtask

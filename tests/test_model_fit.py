@@ -80,3 +80,56 @@ def test_parameter_file_lists_every_code():
     assert "offset_code 0 255\n" in text
     assert "offset_pct 0.010000 -0.020000\n" in text
     assert text.startswith("# ")
+
+
+def two_stage_log(gain_first, offsets_first, gain, offsets):
+    """Frame pairs whose first iteration has its own map, as the transistors show."""
+    lines = []
+    for code in offsets:
+        b = code / 2.55
+        a1 = gain_first * b + offsets_first[code]
+        a6 = gain ** 5 * a1 + offsets[code] * sum(gain ** y for y in range(5))
+        lines.append(f"frames code {code} b1 {b:.8f} a1 {a1:.8f} b6 {b:.8f} a6 {a6:.8f}")
+    return "\n".join(lines) + "\n"
+
+
+def without_trend(offsets):
+    """The offsets less their least-squares line over the code, which a fit
+    would count as gain."""
+    codes = list(offsets)
+    mean_code = sum(codes) / len(codes)
+    mean = sum(offsets.values()) / len(codes)
+    slope = (sum((c - mean_code) * (offsets[c] - mean) for c in codes)
+             / sum((c - mean_code) ** 2 for c in codes))
+    return {c: offsets[c] - slope * (c - mean_code) for c in codes}
+
+
+def test_first_and_steady_iterations_come_apart():
+    offsets_first = without_trend({16: 0.09, 80: 0.02, 144: -0.01, 208: 0.03, 240: 0.08})
+    offsets = without_trend({16: 0.04, 80: -0.02, 144: -0.03, 208: -0.01, 240: 0.03})
+    frames = model_fit.read_frames(two_stage_log(0.9984, offsets_first, 0.99916, offsets))
+    gain_first, fitted_first, gain, fitted = model_fit.first_and_steady(frames)
+    assert gain_first == pytest.approx(0.9984, abs=1e-5)
+    assert gain == pytest.approx(0.99916, abs=1e-7)
+    for code in offsets:
+        assert fitted_first[code] == pytest.approx(offsets_first[code], abs=2e-3)
+        assert fitted[code] == pytest.approx(offsets[code], abs=2e-3)
+
+
+def test_one_map_for_every_iteration_gives_equal_first_and_steady():
+    offsets = {0: 0.05, 128: -0.02, 255: 0.06}
+    frames = model_fit.read_frames(frames_log(0.9972, offsets))
+    gain_first, fitted_first, gain, fitted = model_fit.first_and_steady(frames)
+    assert gain_first == pytest.approx(gain, abs=2e-5)
+    for code in offsets:
+        assert fitted[code] == pytest.approx(fitted_first[code], abs=2e-3)
+
+
+def test_parameter_file_carries_the_first_iteration():
+    text = model_fit.parameter_file(0.999, {0: 0.01, 255: -0.02}, 0.03, 0.12, seed=1,
+                                    first=(0.998, {0: 0.02, 255: -0.01}))
+    assert "gain_first 0.998000000\n" in text
+    assert "offset_first_pct 0.020000 -0.010000\n" in text
+    with pytest.raises(model_fit.FitError):
+        model_fit.parameter_file(0.999, {0: 0.01, 255: -0.02}, 0.03, 0.12, seed=1,
+                                 first=(0.998, {0: 0.02, 128: -0.01}))

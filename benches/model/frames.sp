@@ -2,8 +2,9 @@ model frames: frame pairs at R = 1 and R = 6 at five codes in a row
 * For each code the self-test sequencer's program runs twice on reg0 through
 * reg1: load, frame B, R iterations, frame A, with R = 1 and then R = 6.
 * Frames carry sign -1 as in the copy bench, in % of full scale. The model
-* bench takes the register model's gain and offsets from the R = 1 pairs and
-* the transistors' gain from both.
+* bench runs this deck twice: at codes 16 to 240 for the register model's
+* parameters, and at codes 0 to 255 for the transistors' gain that the model
+* is compared with.
 
 .option reltol=1e-5
 
@@ -11,6 +12,16 @@ model frames: frame pairs at R = 1 and R = 6 at five codes in a row
 .param t0 = {trst + 462.5n}
 .param fs = 1.7u
 .csparam t0 = {t0}
+.param code1 = 0
+.param code2 = 64
+.param code3 = 128
+.param code4 = 192
+.param code5 = 255
+.csparam code1 = {code1}
+.csparam code2 = {code2}
+.csparam code3 = {code3}
+.csparam code4 = {code4}
+.csparam code5 = {code5}
 
 vdd vdd 0 {vdd}
 .include "$ROOT/spice/core.spice"
@@ -22,11 +33,11 @@ vdd vdd 0 {vdd}
 
 * 255 for the full-scale read in slot 0, then code k from slot 20k + 1
 icode icode 0 pwl(0 {fs}
-+ {t0 + 400n} {fs} {t0 + 410n} 0
-+ {t0 + 8400n} 0 {t0 + 8410n} {fs*64/255}
-+ {t0 + 16400n} {fs*64/255} {t0 + 16410n} {fs*128/255}
-+ {t0 + 24400n} {fs*128/255} {t0 + 24410n} {fs*192/255}
-+ {t0 + 32400n} {fs*192/255} {t0 + 32410n} {fs})
++ {t0 + 400n} {fs} {t0 + 410n} {fs*code1/255}
++ {t0 + 8400n} {fs*code1/255} {t0 + 8410n} {fs*code2/255}
++ {t0 + 16400n} {fs*code2/255} {t0 + 16410n} {fs*code3/255}
++ {t0 + 24400n} {fs*code3/255} {t0 + 24410n} {fs*code4/255}
++ {t0 + 32400n} {fs*code4/255} {t0 + 32410n} {fs*code5/255})
 
 .control
 set num_threads=1
@@ -49,30 +60,30 @@ let b1 = f[3]
 let a1 = f[6]
 let b6 = f[8]
 let a6 = f[21]
-echo "frames code 0 b1 $&b1 a1 $&a1 b6 $&b6 a6 $&a6"
+echo "frames code $&code1 b1 $&b1 a1 $&a1 b6 $&b6 a6 $&a6"
 
 let b1 = f[23]
 let a1 = f[26]
 let b6 = f[28]
 let a6 = f[41]
-echo "frames code 64 b1 $&b1 a1 $&a1 b6 $&b6 a6 $&a6"
+echo "frames code $&code2 b1 $&b1 a1 $&a1 b6 $&b6 a6 $&a6"
 
 let b1 = f[43]
 let a1 = f[46]
 let b6 = f[48]
 let a6 = f[61]
-echo "frames code 128 b1 $&b1 a1 $&a1 b6 $&b6 a6 $&a6"
+echo "frames code $&code3 b1 $&b1 a1 $&a1 b6 $&b6 a6 $&a6"
 
 let b1 = f[63]
 let a1 = f[66]
 let b6 = f[68]
 let a6 = f[81]
-echo "frames code 192 b1 $&b1 a1 $&a1 b6 $&b6 a6 $&a6"
+echo "frames code $&code4 b1 $&b1 a1 $&a1 b6 $&b6 a6 $&a6"
 
 let b1 = f[83]
 let a1 = f[86]
 let b6 = f[88]
 let a6 = f[101]
-echo "frames code 255 b1 $&b1 a1 $&a1 b6 $&b6 a6 $&a6"
+echo "frames code $&code5 b1 $&b1 a1 $&a1 b6 $&b6 a6 $&a6"
 .endc
 .end

@@ -19,6 +19,11 @@ from basalt import model_fit  # noqa: E402
 MISMATCH_SEEDS = (1, 2, 3, 4)
 MISMATCH_CODE = 128
 
+# The model's parameters come from frames at other codes than the frames the
+# model is compared with, so the comparison is not with its own source.
+PARAMETER_CODES = (16, 80, 144, 208, 240)
+COMPARISON_CODES = (0, 64, 128, 192, 255)
+
 
 class BenchError(RuntimeError):
     pass
@@ -39,7 +44,8 @@ def deck(body, header, netlist, folder, name, params=None):
         # the core comes from the sign-off netlist, extracted where drawn
         if re.match(r'\.include\s+"\$ROOT/spice/core\.spice"', line):
             continue
-        if re.match(r"\.param\s+code\s*=", line) and params and "code" in params:
+        overridden = re.match(r"\.param\s+(\w+)\s*=", line)
+        if overridden and overridden.group(1) in (params or {}):
             continue
         line = line.replace("$ROOT", str(ROOT))
         if flat:
@@ -85,12 +91,18 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="model_"))
     benches = ROOT / "benches"
 
-    # frame pairs at R = 1 and R = 6 at five codes: the model's gain and
-    # offsets from R = 1, the transistors' gain from both
-    log = ngspice(deck(benches / "model" / "frames.sp", header, netlist, folder, "frames"))
-    frames = model_fit.read_frames(log)
-    gain, offsets = model_fit.iteration_map(frames)
-    transistor_gain = model_fit.repeat_gain(frames)
+    # frame pairs at R = 1 and R = 6: the model's first and steady iterations
+    # from one run, the transistors' gain from another at other codes
+    runs = {}
+    for name, codes in (("parameters", PARAMETER_CODES), ("comparison", COMPARISON_CODES)):
+        params = {f"code{k}": code for k, code in enumerate(codes, 1)}
+        log = ngspice(deck(benches / "model" / "frames.sp", header, netlist, folder,
+                           f"frames_{name}", params))
+        runs[name] = model_fit.read_frames(log)
+        if sorted(runs[name]) != sorted(codes):
+            raise BenchError(f"frames_{name}: codes {sorted(runs[name])}, want {sorted(codes)}")
+    gain_first, offsets_first, gain, offsets = model_fit.first_and_steady(runs["parameters"])
+    transistor_gain = model_fit.repeat_gain(runs["comparison"])
 
     # noise, the noise bench's estimate
     log = ngspice(deck(benches / "noise.sp", header, netlist, folder, "noise"))
@@ -107,7 +119,8 @@ def main():
 
     # the model on the array
     (folder / "model_params.txt").write_text(
-        model_fit.parameter_file(gain, offsets, fpn_sigma, noise, seed=1))
+        model_fit.parameter_file(gain, offsets, fpn_sigma, noise, seed=1,
+                                 first=(gain_first, offsets_first)))
     vvp = folder / "acquire.vvp"
     build = subprocess.run(
         ["iverilog", "-g2012", "-o", str(vvp),
@@ -129,6 +142,8 @@ def main():
     print(f"transistor_gain = {transistor_gain:.8f}")
     print(f"model_gain = {fitted.gain:.8f}")
     print(f"model_gain_in = {gain:.8f}")
+    print(f"model_gain_first_in = {gain_first:.8f}")
+    print(f"model_offset_first_mean_in_pct = {sum(offsets_first.values()) / len(offsets_first):.6g}")
     print(f"model_offset_mean_pct = {fitted.offset_mean_pct:.6g}")
     print(f"model_offset_mean_in_pct = {sum(offsets.values()) / len(offsets):.6g}")
     fpn_mean = sum(fitted.fpn_sigma_pct.values()) / len(fitted.fpn_sigma_pct)

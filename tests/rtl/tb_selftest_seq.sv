@@ -95,8 +95,8 @@ module tb_selftest_seq;
   endtask
 
   // Expected levels, with the model's own per-transfer arithmetic
-  function automatic real transfer(input real level);
-    return array.params.gain_t * level + array.params.offset_t(level);
+  function automatic real transfer(input real level, input int hops);
+    return array.params.transfer_level(level, hops);
   endfunction
 
   function automatic real loaded_level(input int code_value);
@@ -256,9 +256,9 @@ module tb_selftest_seq;
     string want_name;
 
     name = $sformatf("R %0d, X %0d, Y %0d, code %0d", r, x, y, code_value);
-    expect_b = transfer(loaded_level(code_value));
+    expect_b = transfer(loaded_level(code_value), 0);
     expect_a = expect_b;
-    repeat (2 * r) expect_a = transfer(expect_a);
+    for (int hop = 1; hop <= 2 * r; hop++) expect_a = transfer(expect_a, hop);
 
     want.delete();
     want.push_back(LOAD + x);
@@ -360,7 +360,7 @@ module tb_selftest_seq;
     clear_pair();
     pair_x = 2;
     pair_repeats = 4;
-    expect_b = transfer(loaded_level(201));
+    expect_b = transfer(loaded_level(201), 0);
     expect_a = 0.0;
     code = 8'd201;
     pulse_start(4, 2, 3, 1);
