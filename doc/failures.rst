@@ -631,3 +631,32 @@ Mc as two devices of 0.029 % FS each, and the coarse degeneration resistors
 (0.038) looked largest. With the channel nets sorted, Mc is the largest
 contributor at fast_hot (0.042 % FS per transfer). The noise figure itself
 was not affected; only the ranking was.
+
+Drawn fingers in another model bin
+----------------------------------
+
+The input cell's sinks were 8/2 in the schematic and are drawn as two
+fingers of 4/2, the size of the standing-current diode they mirror. The
+kit's models pick their bin from the finger's width, and a single 8/2 falls
+in another bin than 4/2: at typical, with 0.55 V on the gate and 0.6 V on
+the drain, one 8/2 carries 0.814 uA and two 4/2 in parallel 0.710 uA. The
+extracted cell therefore held icode about 5 mV higher at code 0 than the
+schematic (0.156 against 0.151 V), and the sink's standing current was
+0.61 uA, not 0.70 uA. The two sinks stay matched to each other either way, so
+the pattern row hardly moved (0.611 against 0.615 % FS at sf_cold). The
+schematic now lists every finger as its own instance as drawn (sinks, the
+common-gate devices, their gate replica and the PMOS cascodes), so that the
+schematic runs of the other configurations simulate the cell that is drawn.
+LVS merges the parallel fingers on both sides.
+
+Resistor dummies open at one end
+--------------------------------
+
+The first extraction of the input cell gave three res_high_po against one,
+and two unmatched nets. The 480 um snake's dummy strips were tied to vss at
+their lower heads only, so each upper end was a net of its own. Both heads of
+each dummy now go to vss, and LVS drops them as shorted dummies. The
+extracted snakes are within 0.02 % of the schematics' lengths (input cell
+479.97 against 480 um, readout 140.015 against 140 um), and an operating
+point at every corner on both versions gave the same resistance within
+0.011 %.

@@ -1,14 +1,10 @@
 """Draws the core (four S2I registers on the copy bus) into build/gds/core.gds."""
 
-import argparse
-import os
-import subprocess
-from pathlib import Path
 
 import gdstk
 
 from devices import (LAYERS, Shapes, box, contact_head, diffusion, finger_step, label, merge_spans, mim,
-                     resistor, snap, square, tap_bar, tap_rail)
+                     resistor, run, snap, square, tap_bar, tap_rail)
 
 # Device sizes, copied from spice/s2i_register.spice and spice/copy_bus.spice:
 # model, W (um), L (um), fingers
@@ -679,34 +675,5 @@ def draw():
     return core, register, bus_end
 
 
-# runs in $PYTHON_EXE, which has KLayout's module
-PLOT = """
-import sys
-import klayout.lay as lay
-view = lay.LayoutView()
-view.load_layout(sys.argv[1])
-view.load_layer_props(sys.argv[3])
-view.max_hier()
-view.zoom_fit()
-view.save_image(sys.argv[2], 1600, 260)
-"""
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/gds/core.gds")
-    parser.add_argument("--png", help="also render the layout into this PNG")
-    args = parser.parse_args()
-
-    library = gdstk.Library("basalt_core", unit=1e-6, precision=1e-9)
-    library.add(*draw())
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    if args.png:
-        layers = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), "-c", PLOT, args.out, args.png, str(layers)],
-                       check=True)
-
-
 if __name__ == "__main__":
-    main()
+    run(__doc__, draw, "basalt_core", "build/gds/core.gds", 230)

@@ -1,7 +1,11 @@
 """SKY130 devices for the block layouts: MOSFETs, taps, guard rings,
 res_high_po snakes and MIM capacitors, drawn with gdstk."""
 
+import argparse
 import math
+import os
+import subprocess
+from pathlib import Path
 
 import gdstk
 
@@ -261,3 +265,38 @@ def mim(rect, x0, y0, w, l):
             u, v = start[0] + i * 0.4, start[1] + j * 0.4
             rect("via3", u, u + 0.2, v, v + 0.2)
     rect("met4", x0 + 0.195, x0 + w - 0.195, y0 + 0.195, y0 + l - 0.195)
+
+
+# runs in $PYTHON_EXE, which has KLayout's module
+PLOT = """
+import sys
+import klayout.lay as lay
+view = lay.LayoutView()
+view.load_layout(sys.argv[1])
+view.load_layer_props(sys.argv[3])
+view.max_hier()
+view.zoom_fit()
+view.save_image(sys.argv[2], int(sys.argv[4]), int(sys.argv[5]))
+"""
+
+
+def run(description, draw, library_name, default_out, height):
+    """Command line of a block's script: draw() returns the top cell first,
+    then any cells it references. --png renders a picture height pixels high."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=default_out)
+    parser.add_argument("--png", help="also render the layout into this PNG")
+    args = parser.parse_args()
+
+    cells = draw()
+    cells = cells if isinstance(cells, (list, tuple)) else [cells]
+    library = gdstk.Library(library_name, unit=1e-6, precision=1e-9)
+    library.add(*cells)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    if args.png:
+        (x0, y0), (x1, y1) = cells[0].bounding_box()
+        width = round(height * (x1 - x0) / (y1 - y0))
+        layers = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), "-c", PLOT, args.out, args.png, str(layers),
+                        str(width), str(height)], check=True)

@@ -1,14 +1,10 @@
 """Draws the input cell into build/gds/input_cell.gds."""
 
-import argparse
 import functools
-import os
-import subprocess
-from pathlib import Path
 
 import gdstk
 
-from devices import Shapes, box, contact_head, guard_ring, label, mim, resistor, snap, square, transistor
+from devices import Shapes, box, contact_head, guard_ring, label, mim, resistor, run, snap, square, transistor
 
 # Device sizes, copied from spice/input_cell.spice: model, W (um), L (um), fingers
 SIZES = {
@@ -393,34 +389,5 @@ def draw():
     return cell
 
 
-# runs in $PYTHON_EXE, which has KLayout's module
-PLOT = """
-import sys
-import klayout.lay as lay
-view = lay.LayoutView()
-view.load_layout(sys.argv[1])
-view.load_layer_props(sys.argv[3])
-view.max_hier()
-view.zoom_fit()
-view.save_image(sys.argv[2], 800, 410)
-"""
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/gds/input_cell.gds")
-    parser.add_argument("--png", help="also render the layout into this PNG")
-    args = parser.parse_args()
-
-    library = gdstk.Library("basalt_input_cell", unit=1e-6, precision=1e-9)
-    library.add(draw())
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    if args.png:
-        layers = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), "-c", PLOT, args.out, args.png, str(layers)],
-                       check=True)
-
-
 if __name__ == "__main__":
-    main()
+    run(__doc__, draw, "basalt_input_cell", "build/gds/input_cell.gds", 410)

@@ -1,13 +1,9 @@
 """Draws the readout (input diode, NMOS to PMOS cascode mirror, res_high_po load) into build/gds/readout.gds."""
 
-import argparse
-import os
-import subprocess
-from pathlib import Path
 
 import gdstk
 
-from devices import Shapes, box, contact_head, guard_ring, label, resistor, square, tap_rail, transistor
+from devices import Shapes, box, contact_head, guard_ring, label, resistor, run, square, tap_rail, transistor
 
 # Device sizes, copied from spice/readout.spice: model, W (um), L (um), fingers
 SIZES = {
@@ -43,6 +39,7 @@ LOAD = (0.35, 140)
 # Mirror halves share their source column, so each pair is drawn as one
 # two-finger device: drains at the ends, source in the middle.
 PAIRS = {"nmos": ("xmi", "xmo"), "pmos": ("xmpd", "xmpo")}
+CASCODES = {"nmos": ("xmic", "xmoc"), "pmos": ("xmpdc", "xmpoc")}
 
 # Standard contact and via pads; wires take the pad width of their layer
 WIDTH = {"li": 0.17, "met1": 0.26, "met2": 0.28}
@@ -139,6 +136,30 @@ def pair(cell, key, x, y):
     return transistor(cell, x, y, model, 2 * w, l, 2, implant=False)
 
 
+def mirror_group(cell, key, x0, row, cascode_row, y0, y1, pair_length, length):
+    """A mirror pair with its two cascodes under its ends, dummy gates at both
+    ends of both rows, in one guard ring from x0. Returns the pair, the two
+    cascodes and the ring's right edge."""
+    first, second = PAIRS[key]
+    cascodes = CASCODES[key]
+    l_pair, l_cascode = SIZES[first][2], SIZES[cascodes[0]][2]
+    x = x0 + INSET + l_pair + DUMMY_GAP
+    mirror = pair(cell, key, x, row)
+    end = x + pair_length[key]
+    left = device(cell, cascodes[0], x, cascode_row)
+    right = device(cell, cascodes[1], end - length[cascodes[1]], cascode_row)
+    x1 = end + DUMMY_GAP + l_pair + INSET
+    kind = "p" if key == "pmos" else "n"
+    ring(cell, x0, x1, y0, y1, kind, lvt=True)
+    for x_dummy, l, y, w in ((x - DUMMY_GAP - l_pair, l_pair, row, SIZES[first][1]),
+                             (end + DUMMY_GAP, l_pair, row, SIZES[first][1]),
+                             (x - DUMMY_GAP - l_cascode, l_cascode, cascode_row, SIZES[cascodes[0]][1]),
+                             (end + DUMMY_GAP, l_cascode, cascode_row, SIZES[cascodes[0]][1])):
+        bar = x0 + BAR if x_dummy < x else x1 - BAR
+        dummy(cell, x_dummy, l, y - 0.13, y + w + 0.13, bar)
+    return mirror, left, right, x1
+
+
 def draw():
     cell = gdstk.Cell("readout")
     length = {name: extent(*SIZES[name]) for name in SIZES}
@@ -166,38 +187,10 @@ def draw():
     ring(cell, b_x0, b_x1, p_y0, p_y1, "p", lvt=True)
 
     # PMOS mirror group, sharing the bias group's right bar
-    p_x0 = b_x1 - BAR
-    l_pd, l_pdc = SIZES["xmpd"][2], SIZES["xmpdc"][2]
-    xp = p_x0 + INSET + l_pd + DUMMY_GAP
-    mp = pair(cell, "pmos", xp, p1)
-    p_end = xp + pair_length["pmos"]
-    mpdc = device(cell, "xmpdc", xp, p2)
-    mpoc = device(cell, "xmpoc", p_end - length["xmpoc"], p2)
-    p_x1 = p_end + DUMMY_GAP + l_pd + INSET
-    ring(cell, p_x0, p_x1, p_y0, p_y1, "p", lvt=True)
-    for x, l, row, w in ((xp - DUMMY_GAP - l_pd, l_pd, p1, SIZES["xmpd"][1]),
-                         (p_end + DUMMY_GAP, l_pd, p1, SIZES["xmpd"][1]),
-                         (xp - DUMMY_GAP - l_pdc, l_pdc, p2, SIZES["xmpdc"][1]),
-                         (p_end + DUMMY_GAP, l_pdc, p2, SIZES["xmpdc"][1])):
-        bar = p_x0 + BAR if x < xp else p_x1 - BAR
-        dummy(cell, x, l, row - 0.13, row + w + 0.13, bar)
+    mp, mpdc, mpoc, p_x1 = mirror_group(cell, "pmos", b_x1 - BAR, p1, p2, p_y0, p_y1, pair_length, length)
 
     # NMOS mirror group, left, under the bias group
-    n_x0 = MARGIN
-    l_i, l_ic = SIZES["xmi"][2], SIZES["xmic"][2]
-    xn = n_x0 + INSET + l_i + DUMMY_GAP
-    mn = pair(cell, "nmos", xn, n1)
-    n_end = xn + pair_length["nmos"]
-    mic = device(cell, "xmic", xn, n2)
-    moc = device(cell, "xmoc", n_end - length["xmoc"], n2)
-    n_x1 = n_end + DUMMY_GAP + l_i + INSET
-    ring(cell, n_x0, n_x1, n_y0, n_y1, "n", lvt=True)
-    for x, l, row, w in ((xn - DUMMY_GAP - l_i, l_i, n1, SIZES["xmi"][1]),
-                         (n_end + DUMMY_GAP, l_i, n1, SIZES["xmi"][1]),
-                         (xn - DUMMY_GAP - l_ic, l_ic, n2, SIZES["xmic"][1]),
-                         (n_end + DUMMY_GAP, l_ic, n2, SIZES["xmic"][1])):
-        bar = n_x0 + BAR if x < xn else n_x1 - BAR
-        dummy(cell, x, l, row - 0.13, row + w + 0.13, bar)
+    mn, mic, moc, n_x1 = mirror_group(cell, "nmos", MARGIN, n1, n2, n_y0, n_y1, pair_length, length)
 
     # load resistor in its own ring beside the NMOS group
     r_x0 = n_x1 - BAR
@@ -359,37 +352,5 @@ def draw():
     return cell
 
 
-# runs in $PYTHON_EXE, which has KLayout's module
-PLOT = """
-import sys
-import klayout.lay as lay
-view = lay.LayoutView()
-view.load_layout(sys.argv[1])
-view.load_layer_props(sys.argv[3])
-view.max_hier()
-view.zoom_fit()
-view.save_image(sys.argv[2], int(sys.argv[4]), int(sys.argv[5]))
-"""
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/gds/readout.gds")
-    parser.add_argument("--png", help="also render the layout into this PNG")
-    args = parser.parse_args()
-
-    cell = draw()
-    library = gdstk.Library("basalt_readout", unit=1e-6, precision=1e-9)
-    library.add(cell)
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    if args.png:
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        height = 400
-        layers = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-        subprocess.run([os.environ.get("PYTHON_EXE", "python3"), "-c", PLOT, args.out, args.png, str(layers),
-                        str(round(height * (x1 - x0) / (y1 - y0))), str(height)], check=True)
-
-
 if __name__ == "__main__":
-    main()
+    run(__doc__, draw, "basalt_readout", "build/gds/readout.gds", 400)
