@@ -12,7 +12,8 @@ PROGRAM_gain = 2
 PROGRAM_hold = 3
 PROGRAM_fpn = 4
 PROGRAM_repeats = 5
-PHASES = $(foreach name,copy gain hold fpn repeats,build/phases/$(name).vec)
+PROGRAM_repeats_check = 6
+PHASES = $(foreach name,copy gain hold fpn repeats repeats_check,build/phases/$(name).vec)
 
 .PHONY: all demo rtl gmid layout layout-plot datasheet-plots test signoff check bench crossed clean
 
@@ -84,6 +85,16 @@ crossed: rtl
 	@signoff sim benches/crossed/crossed.toml loop pattern bias -j 2 --out build/crossed > build/crossed.log 2>&1; \
 	status=$$?; $(PYTHON) benches/crossed/table.py build/crossed; \
 	[ $$status -eq 0 ] || echo "signoff sim exited with $$status, see build/crossed.log"; exit $$status
+
+# gain bench with vcasn bare and with 200 fF of MIM on it, once and outside CI
+.PHONY: vcasn
+vcasn: rtl layout
+	@mkdir -p build/vcasn
+	@for load in bare mim; do \
+	  signoff sim benches/vcasn/vcasn.toml gain -D load=$$load -j 2 --out build/vcasn/$$load > build/vcasn/$$load.log 2>&1 \
+	  || { echo "signoff sim with load=$$load failed, see build/vcasn/$$load.log"; exit 1; }; \
+	done
+	@$(PYTHON) benches/vcasn/table.py build/vcasn
 
 clean:
 	rm -rf build

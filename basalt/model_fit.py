@@ -23,17 +23,26 @@ def _number(text):
 
 
 def read_frames(log):
-    """{code: {1: (b, a), 6: (b, a)}} from the frames deck's lines
-    'frames code C b1 B a1 A b6 B a6 A'."""
-    pattern = r"^frames code (\d+) b1 (\S+) a1 (\S+) b6 (\S+) a6 (\S+)$"
+    """{code: {R1: (b, a), R2: (b, a)}} from the frames deck's lines
+    'frames code C r R1 b B a A r R2 b B a A', with R1 < R2 the same at every code."""
+    pattern = r"^frames code (\d+) r (\d+) b (\S+) a (\S+) r (\d+) b (\S+) a (\S+)$"
     frames = {}
-    for code, b1, a1, b6, a6 in re.findall(pattern, log, re.MULTILINE):
+    for code, r1, b1, a1, r2, b2, a2 in re.findall(pattern, log, re.MULTILINE):
         if int(code) in frames:
             raise FitError(f"code {code} printed twice")
-        frames[int(code)] = {1: (_number(b1), _number(a1)), 6: (_number(b6), _number(a6))}
+        if not 0 < int(r1) < int(r2):
+            raise FitError(f"code {code}: repeat counts {r1} and {r2}")
+        frames[int(code)] = {int(r1): (_number(b1), _number(a1)), int(r2): (_number(b2), _number(a2))}
     if len(frames) < 3:
         raise FitError(f"frames at {len(frames)} codes, at least 3 needed")
+    if len({tuple(pairs) for pairs in frames.values()}) != 1:
+        raise FitError("the codes carry different repeat counts")
     return frames
+
+
+def _repeats(frames):
+    """The two repeat counts, lower first."""
+    return sorted(next(iter(frames.values())))
 
 
 def _slope(pairs):
@@ -50,44 +59,49 @@ def _slope(pairs):
 
 def iteration_map(frames):
     """Gain G and offsets {code: E0} of one iteration, from the R = 1 pairs."""
+    if _repeats(frames)[0] != 1:
+        raise FitError("no frame pairs at R = 1")
     gain = _slope([frames[code][1] for code in sorted(frames)])
     offsets = {code: frames[code][1][1] - gain * frames[code][1][0] for code in sorted(frames)}
     return gain, offsets
 
 
 def repeat_gain(frames):
-    """Per-iteration gain from the pairs at R = 1 and R = 6.
+    """Per-iteration gain from the pairs at two repeat counts R1 < R2.
 
-    A_R = G^R B + S_R E, so the slope of A on B over the codes is G^6 at R = 6
-    and G at R = 1, and their ratio is G^5 whatever offset the codes share. An
-    offset that grows with the code counts as gain, as in basalt.errsep.
+    A_R = G^R B + S_R E, so the slope of A on B over the codes is G^R, and the
+    ratio of the two slopes is G^(R2 - R1) whatever offset the codes share and
+    whatever the first R1 iterations did. An offset that grows with the code
+    counts as gain, as in basalt.errsep.
     """
-    slope_1 = _slope([frames[code][1] for code in sorted(frames)])
-    slope_6 = _slope([frames[code][6] for code in sorted(frames)])
-    ratio = slope_6 / slope_1
+    low, high = _repeats(frames)
+    slope_low = _slope([frames[code][low] for code in sorted(frames)])
+    slope_high = _slope([frames[code][high] for code in sorted(frames)])
+    ratio = slope_high / slope_low
     if ratio <= 0:
-        raise FitError("the slope changes sign between R = 1 and R = 6")
-    return ratio ** (1 / 5)
+        raise FitError(f"the slope changes sign between R = {low} and R = {high}")
+    return ratio ** (1 / (high - low))
 
 
 def first_and_steady(frames):
-    """The first iteration's map and the steady one, from the pairs at R = 1 and 6.
+    """The first iteration's map and the steady one, from the pairs at R = 1 and R = n.
 
-    The R = 1 pairs give G_1 and E0_1(c). At R = 6 the first iteration takes
-    B to G_1 B + E0_1(c), and five steady ones follow, so
+    The R = 1 pairs give G_1 and E0_1(c). At R = n the first iteration takes
+    B to G_1 B + E0_1(c), and n - 1 steady ones follow, so
 
-        A_6 = G^5 (G_1 B + E0_1(c)) + S_5(G) E0(c),  S_5(G) = 1 + G + ... + G^4,
+        A_n = G^(n-1) (G_1 B + E0_1(c)) + S_(n-1)(G) E0(c),  S_m(G) = 1 + G + ... + G^(m-1),
 
-    and G^5 is the ratio of the two slopes, as in repeat_gain. Returns
+    and G^(n-1) is the ratio of the two slopes, as in repeat_gain. Returns
     (G_1, {code: E0_1}, G, {code: E0}).
     """
+    _, high = _repeats(frames)
     gain_first, offsets_first = iteration_map(frames)
     gain = repeat_gain(frames)
-    count = sum(gain ** y for y in range(5))
+    count = sum(gain ** y for y in range(high - 1))
     offsets = {}
     for code in sorted(frames):
-        b, a = frames[code][6]
-        offsets[code] = (a - gain ** 5 * (gain_first * b + offsets_first[code])) / count
+        b, a = frames[code][high]
+        offsets[code] = (a - gain ** (high - 1) * (gain_first * b + offsets_first[code])) / count
     return gain_first, offsets_first, gain, offsets
 
 

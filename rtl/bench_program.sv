@@ -26,6 +26,7 @@ module bench_program (
   localparam logic [2:0] PROG_HOLD = 3'd3;
   localparam logic [2:0] PROG_FPN = 3'd4;
   localparam logic [2:0] PROG_REPEATS = 3'd5;
+  localparam logic [2:0] PROG_REPEATS_CHECK = 3'd6;
 
   // ctrl_phase samples on the edge leaving cycle 7
   localparam logic [3:0] STEP_CYCLE = 4'd8;
@@ -66,8 +67,10 @@ module bench_program (
   function automatic entry_t program_entry(input logic [2:0] number, input logic [6:0] index);
     entry_t e;
     logic [6:0] position;
-    // place within a code's 20 entries of PROG_REPEATS
+    logic [6:0] check_position;
+    // place within a code's 20 entries of PROG_REPEATS, 18 of PROG_REPEATS_CHECK
     position = (index - 7'd2) % 7'd20;
+    check_position = (index - 7'd2) % 7'd18;
     e = stop();
     case (number)
       PROG_PATTERN:
@@ -206,6 +209,24 @@ module bench_program (
             7'd19: e = read(0);                  //       frame A, R = 6, next code settles
             default:
               e = position[0] ? copy(0, 1) : copy(1, 0);
+          endcase
+
+      // The same at R = 2 and R = 4, which the model bench compares the
+      // register model with
+      PROG_REPEATS_CHECK:
+        if (index == 7'd0) e = read(INPUT_CELL); // 0     code 255
+        else if (index == 7'd1) e = read(NOTHING); // 1   V0, first code settles
+        else if (index < 7'd92)
+          case (check_position)                  // 2 + 18k ...
+            7'd0: e = load(0);                   //       code k
+            7'd1: e = read(0);                   //       frame B, R = 2
+            7'd6: e = read(0);                   //       frame A, R = 2
+            7'd7: e = load(0);
+            7'd8: e = read(0);                   //       frame B, R = 4
+            7'd17: e = read(0);                  //       frame A, R = 4, next code settles
+            default:
+              if (check_position < 7'd6) e = check_position[0] ? copy(1, 0) : copy(0, 1);
+              else e = check_position[0] ? copy(0, 1) : copy(1, 0);
           endcase
 
       default: e = stop();

@@ -5,14 +5,15 @@ import pytest
 from basalt import model_fit
 
 
-def frames_log(gain, offsets, loaded=None):
-    """Frame pairs at R = 1 and R = 6 of A_R = G^R B + S_R E0(c)."""
+def frames_log(gain, offsets, loaded=None, repeats=(1, 6)):
+    """Frame pairs at two repeat counts of A_R = G^R B + S_R E0(c)."""
     lines = []
     for code, e in offsets.items():
         b = loaded(code) if loaded else code / 2.55
         a = {count: gain ** count * b + e * sum(gain ** y for y in range(count))
-             for count in (1, 6)}
-        lines.append(f"frames code {code} b1 {b:.8f} a1 {a[1]:.8f} b6 {b:.8f} a6 {a[6]:.8f}")
+             for count in repeats}
+        low, high = repeats
+        lines.append(f"frames code {code} r {low} b {b:.8f} a {a[low]:.8f} r {high} b {b:.8f} a {a[high]:.8f}")
     return "\n".join(lines) + "\n"
 
 
@@ -56,12 +57,16 @@ def test_repeat_gain_inverts_with_frames_a_and_b_swapped():
 
 @pytest.mark.parametrize("log", [
     "",
-    "frames code 0 b1 0 a1 0 b6 0 a6 0\nframes code 128 b1 50 a1 50 b6 50 a6 50\n",
-    ("frames code 0 b1 0 a1 0 b6 0 a6 0\nframes code 128 b1 50 a1 nan b6 50 a6 50\n"
-     "frames code 255 b1 100 a1 100 b6 100 a6 100\n"),
-    ("frames code 0 b1 0 a1 0 b6 0 a6 0\nframes code 0 b1 0 a1 0 b6 0 a6 0\n"
-     "frames code 255 b1 100 a1 100 b6 100 a6 inf\n"),
-    "frames code 0 b1 0 a1 0\nframes code 128 b1 50 a1 50\nframes code 255 b1 100 a1 100\n",
+    "frames code 0 r 1 b 0 a 0 r 6 b 0 a 0\nframes code 128 r 1 b 50 a 50 r 6 b 50 a 50\n",
+    ("frames code 0 r 1 b 0 a 0 r 6 b 0 a 0\nframes code 128 r 1 b 50 a nan r 6 b 50 a 50\n"
+     "frames code 255 r 1 b 100 a 100 r 6 b 100 a 100\n"),
+    ("frames code 0 r 1 b 0 a 0 r 6 b 0 a 0\nframes code 0 r 1 b 0 a 0 r 6 b 0 a 0\n"
+     "frames code 255 r 1 b 100 a 100 r 6 b 100 a inf\n"),
+    "frames code 0 r 1 b 0 a 0\nframes code 128 r 1 b 50 a 50\nframes code 255 r 1 b 100 a 100\n",
+    ("frames code 0 r 1 b 0 a 0 r 6 b 0 a 0\nframes code 128 r 2 b 50 a 50 r 4 b 50 a 50\n"
+     "frames code 255 r 1 b 100 a 100 r 6 b 100 a 100\n"),
+    ("frames code 0 r 6 b 0 a 0 r 1 b 0 a 0\nframes code 128 r 6 b 50 a 50 r 1 b 50 a 50\n"
+     "frames code 255 r 6 b 100 a 100 r 1 b 100 a 100\n"),
 ])
 def test_short_or_garbled_frames_are_refused(log):
     with pytest.raises(model_fit.FitError):
@@ -89,7 +94,7 @@ def two_stage_log(gain_first, offsets_first, gain, offsets):
         b = code / 2.55
         a1 = gain_first * b + offsets_first[code]
         a6 = gain ** 5 * a1 + offsets[code] * sum(gain ** y for y in range(5))
-        lines.append(f"frames code {code} b1 {b:.8f} a1 {a1:.8f} b6 {b:.8f} a6 {a6:.8f}")
+        lines.append(f"frames code {code} r 1 b {b:.8f} a {a1:.8f} r 6 b {b:.8f} a {a6:.8f}")
     return "\n".join(lines) + "\n"
 
 
@@ -133,3 +138,19 @@ def test_parameter_file_carries_the_first_iteration():
     with pytest.raises(model_fit.FitError):
         model_fit.parameter_file(0.999, {0: 0.01, 255: -0.02}, 0.03, 0.12, seed=1,
                                  first=(0.998, {0: 0.02, 128: -0.01}))
+
+
+def test_repeat_gain_at_two_and_four_skips_a_first_iteration_of_its_own():
+    # A_R = G^(R-1) (G_1 B + E0_1) + S_(R-1) E0 at R = 2 and 4: the ratio of
+    # slopes is G^2 whatever G_1 is
+    lines = []
+    for code in (0, 64, 128, 192, 255):
+        b = code / 2.55
+        first = 0.9975 * b + 0.05
+        a = {r: 0.9992 ** (r - 1) * first + 0.01 * sum(0.9992 ** y for y in range(r - 1)) for r in (2, 4)}
+        lines.append(f"frames code {code} r 2 b {b:.8f} a {a[2]:.8f} r 4 b {b:.8f} a {a[4]:.8f}")
+    frames = model_fit.read_frames("\n".join(lines) + "\n")
+    assert model_fit.repeat_gain(frames) == pytest.approx(0.9992, abs=1e-7)
+    assert model_fit.repeat_gain(frames) != pytest.approx(0.9975, abs=1e-4)
+    with pytest.raises(model_fit.FitError):
+        model_fit.iteration_map(frames)

@@ -19,18 +19,19 @@ from basalt import model_fit  # noqa: E402
 MISMATCH_SEEDS = (1, 2, 3, 4)
 MISMATCH_CODE = 128
 
-# The model's parameters come from frames at other codes than the frames the
-# model is compared with, so the comparison is not with its own source.
-PARAMETER_CODES = (16, 80, 144, 208, 240)
-COMPARISON_CODES = (0, 64, 128, 192, 255)
+# The model's parameters come from frame pairs at R = 1 and 6, and the
+# transistors' gain that it is compared with from pairs at R = 2 and 4, in
+# a run of its own at the same five codes.
+RUNS = {"parameters": ("repeats", 1, 6), "comparison": ("repeats_check", 2, 4)}
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def deck(body, header, netlist, folder, name, params=None):
+def deck(body, header, netlist, folder, name, params=None, program=None):
     """A runnable deck: title, the corner's header and netlist, the body.
+    program replaces the bench program whose recorded phase lines it replays.
 
     An extracted core is flat, with a register's net xreg1.gc named xreg1_gc,
     so probes into it are renamed as sign-off renames them in its own decks.
@@ -48,6 +49,8 @@ def deck(body, header, netlist, folder, name, params=None):
         if overridden and overridden.group(1) in (params or {}):
             continue
         line = line.replace("$ROOT", str(ROOT))
+        if program:
+            line = re.sub(r"build/phases/\w+\.vec", f"build/phases/{program}.vec", line)
         if flat:
             line = re.sub(r"\bxcore\.(xreg\d)\.(\w+)", r"xcore.\1_\2", line)
         text.append(line)
@@ -91,16 +94,15 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="model_"))
     benches = ROOT / "benches"
 
-    # frame pairs at R = 1 and R = 6: the model's first and steady iterations
-    # from one run, the transistors' gain from another at other codes
+    # the model's first and steady iterations from one run, the transistors'
+    # gain from another
     runs = {}
-    for name, codes in (("parameters", PARAMETER_CODES), ("comparison", COMPARISON_CODES)):
-        params = {f"code{k}": code for k, code in enumerate(codes, 1)}
-        log = ngspice(deck(benches / "model" / "frames.sp", header, netlist, folder,
-                           f"frames_{name}", params))
+    for name, (program, low, high) in RUNS.items():
+        log = ngspice(deck(benches / "model" / "frames.sp", header, netlist, folder, f"frames_{name}",
+                           {"r_low": low, "r_high": high}, program))
         runs[name] = model_fit.read_frames(log)
-        if sorted(runs[name]) != sorted(codes):
-            raise BenchError(f"frames_{name}: codes {sorted(runs[name])}, want {sorted(codes)}")
+        if sorted(next(iter(runs[name].values()))) != [low, high]:
+            raise BenchError(f"frames_{name}: pairs at other repeat counts than {low} and {high}")
     gain_first, offsets_first, gain, offsets = model_fit.first_and_steady(runs["parameters"])
     transistor_gain = model_fit.repeat_gain(runs["comparison"])
 

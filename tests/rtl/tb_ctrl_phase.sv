@@ -370,6 +370,9 @@ module tb_ctrl_phase;
   endtask
 
   // Program drive
+  // R of the two frame pairs of REPEATS and REPEATS_CHECK
+  int pair_repeats[2][2] = '{'{1, 6}, '{2, 4}};
+
   task automatic run_program(input int number, input string name);
     rst_n = 1'b0;
     use_program = 1'b1;
@@ -408,12 +411,12 @@ module tb_ctrl_phase;
           copy(0, 1); copy(1, 0); read(0);
         end
       end
-      5: begin
+      5, 6: begin
         read(4); read(5);
         repeat (5)
-          for (int repeats = 1; repeats <= 6; repeats += 5) begin
+          for (int k = 0; k < 2; k++) begin
             load(0); read(0);
-            repeat (repeats) begin
+            repeat (pair_repeats[number - 5][k]) begin
               copy(0, 1); copy(1, 0);
             end
             read(0);
@@ -492,7 +495,7 @@ module tb_ctrl_phase;
     run_program(3, "HOLD");
     run_program(4, "FPN");
     run_program(5, "REPEATS");
-    run_program(6, "unused program number");
+    run_program(6, "REPEATS_CHECK");
     run_program(7, "unused program number");
 
     close_unit();

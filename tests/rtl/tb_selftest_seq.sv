@@ -94,9 +94,36 @@ module tb_selftest_seq;
     end
   endtask
 
-  // Expected levels, with the model's own per-transfer arithmetic
+  // Expected levels. The numbers of the parameter file are typed in again and
+  // the transfer equation is written out here, apart from the model's own
+  // arithmetic, so that a slip in the model (which hops take the first
+  // iteration's map, for example) shows in the frames.
+  localparam real GAIN = 0.995;
+  localparam real GAIN_FIRST = 0.992;
+  real offset_codes[3] = '{0.0, 128.0, 255.0};
+  real offsets[3] = '{0.08, 0.03, 0.12};
+  real offsets_first[3] = '{0.11, 0.05, 0.16};
+
+  // a load and the first iteration after it are hops 0 to 2
   function automatic real transfer(input real level, input int hops);
-    return array.params.transfer_level(level, hops);
+    real code_value;
+    real fraction;
+    real e;
+    real g;
+    bit first;
+    first = hops <= 2;
+    g = $sqrt(first ? GAIN_FIRST : GAIN);
+    code_value = level * 2.55;
+    if (code_value <= offset_codes[0]) e = first ? offsets_first[0] : offsets[0];
+    else if (code_value >= offset_codes[2]) e = first ? offsets_first[2] : offsets[2];
+    else begin
+      int k;
+      k = code_value < offset_codes[1] ? 0 : 1;
+      fraction = (code_value - offset_codes[k]) / (offset_codes[k + 1] - offset_codes[k]);
+      e = first ? offsets_first[k] + fraction * (offsets_first[k + 1] - offsets_first[k])
+                : offsets[k] + fraction * (offsets[k + 1] - offsets[k]);
+    end
+    return g * level + e / (1.0 + g);
   endfunction
 
   function automatic real loaded_level(input int code_value);
