@@ -55,11 +55,13 @@ layout:
 	$(PYTHON) layout/core_layout.py --out build/gds/core.gds
 	$(PYTHON) layout/input_cell.py --out build/gds/input_cell.gds
 	$(PYTHON) layout/readout.py --out build/gds/readout.gds
+	$(PYTHON) layout/bias_gen.py --out build/gds/bias_gen.gds
 
 layout-plot:
 	$(PYTHON) layout/core_layout.py --out build/gds/core.gds --png doc/plots/core_layout.png
 	$(PYTHON) layout/input_cell.py --out build/gds/input_cell.gds --png doc/plots/input_cell_layout.png
 	$(PYTHON) layout/readout.py --out build/gds/readout.gds --png doc/plots/readout_layout.png
+	$(PYTHON) layout/bias_gen.py --out build/gds/bias_gen.gds --png doc/plots/bias_gen_layout.png
 
 # the datasheet's plots from a whole run of signoff/bank.toml (make signoff)
 RUN ?= build/signoff/bank

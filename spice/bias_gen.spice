@@ -50,13 +50,32 @@ xrf sf_deg vss vss sky130_fd_pr__res_high_po w=0.35 l=42
 xcref1 vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcref2 vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* vcasn: a weak NMOS diode at 2 uA, with no capacitor on the line
+* vcasn: a weak NMOS diode at 2 uA, fed by a quasi-floating-gate PMOS source
 * A register that turns on shares its cascode gates' charge (about 37 fC) with
-* this line. Bare, the line dips by up to 0.5 V for a few ns but is back within
-* 3 mV when the coarse phase ends (slow_cold). With 0.2 pF of MIM the dip was
-* 75 mV, yet 12 to 26 mV were still missing at the end of the coarse phase,
-* and a few fF of wiring on the cascode gates cost 0.1 % of gain.
-xmpn pn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=10 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xmpnc vcasn vcasp pn vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+* this line. A fixed 2 uA source recharged it slowly, and any capacitance on
+* the line stretched the recovery into the coarse sample. The source's gate
+* (qg) is held to vcasn by xcqg, so on a dip the source pulls up like a diode
+* of gm/ID near 16, and 200 fF more on the line moves the gain by less than
+* 0.02 % per iteration. The replica xmqr sets the quiescent current.
+xmn4 qref iref s4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* twice xrn2 at twice xmn2's length, so xmn4 sinks half of xmn2's current (0.3 uA)
+xrn4 s4 vss vss sky130_fd_pr__res_high_po w=0.35 l=480
+* one unit of the source, diode connected
+xmqr qref qref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* six units for 2 uA at 0.083 uA/um, gm/ID near 16, 60 fF of gate
+xmqn0 vcasn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqn1 vcasn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqn2 vcasn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqn3 vcasn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqn4 vcasn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqn5 vcasn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Long PMOS in triode as qg's bias resistor, about 1 Mohm (0.6 to 2.5 over the
+* corners), in its own well at qref. With xcqg it passes the dips of tens of ns
+* to qg and brings qg back to qref within a few us of power-up. A device that
+* stayed off while qg was low left qg 87 mV low after the supply ramp, and
+* vcasn at 1.25 V for milliseconds.
+xmqs qg vss qref qref sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* 0.8 pF against 60 fF of gate, so qg follows vcasn to about 93 %
+xcqg qg vcasn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xmnc vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=6 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends bias_gen

@@ -46,7 +46,7 @@ set nlvt_vds = .msky130_fd_pr__nfet_01v8_lvt[vds]
 set nlvt_sat = .msky130_fd_pr__nfet_01v8_lvt[vdsat]
 set plvt_vds = .msky130_fd_pr__pfet_01v8_lvt[vds]
 set plvt_sat = .msky130_fd_pr__pfet_01v8_lvt[vdsat]
-foreach device xmn0 xmn1 xmn2 xmn3 xmnc xmfc
+foreach device xmn0 xmn1 xmn2 xmn3 xmn4 xmnc xmfc
   let x = abs(@m.xbias.$device$nfet_vds) - abs(@m.xbias.$device$nfet_sat)
   echo "margin_$device$unit = $&x"
   let least = min(least, x)
@@ -56,7 +56,7 @@ foreach device xmf
   echo "margin_$device$unit = $&x"
   let least = min(least, x)
 end
-foreach device xmp0 xmp0c xmpc xmpr xmprc xmpf2 xmpfc xmpn xmpnc
+foreach device xmp0 xmp0c xmpc xmpr xmprc xmpf2 xmpfc xmqr xmqn0
   let x = abs(@m.xbias.$device$plvt_vds) - abs(@m.xbias.$device$plvt_sat)
   echo "margin_$device$unit = $&x"
   let least = min(least, x)

@@ -1,0 +1,1 @@
+* vcasn as it is: nothing added

@@ -1,0 +1,54 @@
+"""Gain error per corner with vcasn bare and with 200 fF of MIM on it."""
+
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+LOCK = Path(__file__).resolve().parents[2] / "signoff" / "bank.limits.toml"
+LOADS = ("bare", "mim")
+LIMIT = 0.02
+FIGURE_LINE = re.compile(r"^(error_pct|gain) = (\S+)\s*$")
+
+
+def read_figures(log):
+    figures = {}
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def main(folder):
+    corners = [corner["name"] for corner in tomllib.loads(LOCK.read_text())["corner"]]
+    header = ["corner", "bare (%)", "200 fF MIM (%)", "difference (%)"]
+    rows = []
+    worst = 0.0
+    for corner in corners:
+        errors = [read_figures(folder / load / "spec" / "gain" / corner / "run.log").get("error_pct")
+                  for load in LOADS]
+        if None in errors:
+            rows.append([corner] + ["none" if error is None else f"{error:.4f}" for error in errors] + ["none"])
+            worst = float("inf")
+            continue
+        difference = errors[1] - errors[0]
+        worst = max(worst, abs(difference))
+        rows.append([corner, f"{errors[0]:.4f}", f"{errors[1]:.4f}", f"{difference:+.4f}"])
+
+    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    print(rule)
+    print("  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
+    print(rule)
+    for row in rows:
+        print("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
+    print(rule)
+    verdict = "within" if worst < LIMIT else "NOT within"
+    print(f"largest move {worst:.4f} % per iteration, {verdict} {LIMIT} %")
+    return 0 if worst < LIMIT else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(Path(sys.argv[1] if len(sys.argv) > 1 else "build/vcasn")))
