@@ -402,3 +402,111 @@ sequencer are added. The findings:
        38, model 34). Benches share no results, so the model bench makes its
        own runs.
      - the CI run in the README.
+
+Review of the landed bank, and the model's first iteration
+----------------------------------------------------------
+
+The landed bank was read again on a clean clone, with a 24-iteration chain of
+one register pair on the extracted core (codes 16 and 240), the copy bench's
+waveforms at fs_cold, the supply current split by block at typical, and the
+error separation run on frame sets with planted values, which it recovered.
+Three findings came out of it (M1 to M3). The model change that answers M1
+then went to a reviewer who had no part in it and saw only the specification
+and the changed plan (M1a to M1i).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - model_agreement read 0.090 % against its 0.1 % at sf_cold. The model
+       took its gain from the first iteration after a load, and the
+       transistors' figure came from iterations 2 to 6; in the chain at
+       fast_hot the first iteration lost 0.16 % and iterations 2 to 24
+       lost 0.084 % each.
+     - medium
+     - The model has a first iteration after a load (G_1, E0_1(c), for a
+       content's hops 0 to 2) and a steady one (G, E0(c)), both from frame
+       pairs at R = 1 and 6 at five codes. The transistors' gain comes from
+       a run of its own at R = 2 and 4 at the same codes (bench program
+       repeats_check), so no frame the model was built from is compared
+       with it. model_agreement now reads 0.027 to 0.037 % at the five
+       corners (extracted core, other blocks as schematics, one model
+       bench run per corner).
+     - ``model`` at every corner; ``tests/test_model_fit.py``.
+   * - M1a
+     - The figure compares steady gains only. The error separation's
+       per-code readout offset F(c) absorbs a first iteration that differs,
+       so a model whose first-iteration map were wrong or switched off
+       would still pass.
+     - high
+     - Partly mended. The transistors' gain now comes from pairs at R = 2
+       and 4 that the parameters never saw, so the figure checks that the
+       steady gain of iterations 2 to 6 predicts iterations 3 and 4. The
+       first-iteration map itself is checked by the logic bench, whose
+       expected frames now come from typed-in parameters and its own
+       transfer equation: a model that gave hop 3 the first map failed 23
+       of its checks. No row compares model frames with transistor frames
+       at a held-out R; that is left open.
+     - ``model``; ``logic``.
+   * - M1b
+     - The chain's 0.076 % first-iteration excess at fast_hot does not fit
+       the old model's 0.015 % there, so much of the excess is offset, not
+       gain.
+     - medium
+     - The model bench prints G_1 and the mean E0_1 beside G and the mean
+       E0 at every corner, and the README's model table gives them.
+     - ``model`` (model_gain_first_in, model_offset_first_mean_in_pct).
+   * - M1c
+     - With parameters at codes 16 to 240 (the first form of this change)
+       and the comparison at 0 to 255, an offset bent at code 0 alone
+       (-0.1 % FS) moves the two gains apart by 0.07 %.
+     - medium
+     - Both runs are now at codes 0, 64, 128, 192 and 255.
+     - ``model``.
+   * - M1d
+     - The 0.02 to 0.04 % left between model and transistors is not
+       explained, and each figure is one run.
+     - medium
+     - The frames decks run at reltol 1e-5, where the gain deck agreed with
+       1e-6 within 0.005 %, and every frame averages VOUT over 300 to
+       385 ns of its transfer. The remainder comes from the iterations
+       that the two gains cover (2 to 6 against 3 and 4) and from E0
+       interpolated between five codes where the error separation fits 17.
+       Not split further.
+     - ``model``.
+   * - M1e
+     - The model bench costs about 6.3 CPU-minutes per corner, 31.5 in all.
+     - medium
+     - Recorded with the CI time (M3).
+     - the CI run in the README.
+   * - M1f
+     - The logic bench computed its expected frames with the model's own
+       functions, so a slip at the hop boundary would pass.
+     - low
+     - Mended as in M1a.
+     - ``logic``.
+   * - M1g
+     - The first iteration's excess may come from the partner register's
+       history (its content before the first write), not from the hop.
+     - low
+     - Not mended. The sequencer's program is the same in the parameter
+       run and in the model's acquisition, so the first map holds what that
+       program does; a run with the partner preloaded was not made.
+     - none.
+   * - M1h
+     - The model's mismatch sigma rests on four samples at code 128.
+     - low
+     - Kept, as in E7, and called an estimate from four samples.
+     - ``model``.
+   * - M1i
+     - A load takes the first iteration's map, which no run measured.
+     - low
+     - Not mended. No figure rests on the model's frame B level, because
+       the error separation uses frame B as read.
+     - none.

@@ -7,6 +7,29 @@ shared current bus, one transfer per 400 ns period of a 2.5 MHz clock, with a
 copy gain error of at most 0.21 % per iteration at every corner on the drawn
 and extracted core.
 
+## Trying it
+
+    make demo
+
+builds the phase logic and the layouts, runs the pattern bench at typical
+(about a minute) and prints what each register was given and what it gives
+back, in codes of full scale:
+
+```
+register  code written  input cell read  register read back
+reg0               255            255.0               256.3
+reg1                 0              2.7                 3.3
+reg2                85             86.5                88.3
+reg3               170            170.7               171.7
+```
+
+The input cell's code current goes through the readout straight ("input
+cell read") and through the register after one or two transfers ("register
+read back"); the pattern row judges their difference against full scale.
+The table above is from a run with the core, input cell and readout
+extracted and the bias generator as a schematic. The tools it needs are
+listed under "Running it".
+
 ## Block diagram
 
 ```
@@ -39,8 +62,8 @@ timing keeps turn-on transients out of the coarse sample.
 | s2i_register | spice/s2i_register.spice | Mc (lvt 5/1 over 26 kohm of res_high_po, 40 fF MIM on its gate) and Mf (lvt 0.75/1 over 167 kohm, an lvt NMOS capacitor of 6.35/6.35 on its gate) under regular NMOS cascodes, 2.5 uA cascoded PMOS source, switches sc, sf, sr with dummies (0.75 of the coarse switch, half of the fine ones), local phase drivers, bias-off hold through the cascode gates, PMOS capacitors that cancel the hold's kick on vbp and vcasp |
 | copy_bus | spice/copy_bus.spice | six lvt NMOS switches onto the bus, with their drivers |
 | core | spice/core.spice, layout/core_layout.py | four registers and the bus; drawn by a gdstk script, cleared in Magic and netgen and extracted (C only) |
-| input_cell | spice/input_cell.spice | common-gate NMOS input that holds icode near 0.1 V, a standing 0.66 uA through the diode that a matched sink takes off the output again, cascoded 1:1 PMOS mirror, output dumped to vss between loads |
-| readout | spice/readout.spice | cascoded NMOS diode with a 3 uA PMOS bias, NMOS to PMOS cascode mirror into 140 kohm of res_high_po |
+| input_cell | spice/input_cell.spice | common-gate NMOS input that holds icode between about 0.1 and 0.15 V, a standing current of about 0.6 uA through the diode that a matched sink takes off the output again, cascoded 1:1 PMOS mirror, output dumped to vss between loads; drawn |
+| readout | spice/readout.spice | cascoded NMOS diode with a 3 uA PMOS bias, NMOS to PMOS cascode mirror into 140 kohm of res_high_po; drawn |
 | bias_gen | spice/bias_gen.spice | cascode bias lines from the 1 uA bench reference through degenerated mirrors, 6.6 pF on vbp, 4 pF on vref, whose replica runs at four times J_f, and a bare 2 uA diode for vcasn |
 | bank | spice/bank.spice | the whole bank |
 | ctrl_phase | rtl/ctrl_phase.sv | one instruction (LOAD, COPY, READ) into the phase lines of a transfer |
@@ -91,8 +114,12 @@ restored), the transfer equation of the same paper (section II, equation
 (2)) with a gain: l_dst = G_t l_src + E0_t(c) + delta_ij,dst + eps_ij(t),
 where one iteration of two transfers has the per-iteration gain G and offset
 E0(c) that the transistors show, delta is a fixed draw per element and
-register and eps a fresh draw per transfer. It reacts to ctrl_phase's phase
-lines, so the sequencer's own testbench runs on it.
+register and eps a fresh draw per transfer. A load and the first iteration
+after it (a content's first two hops) take a map of their own, G_1 and
+E0_1(c), because the transistors lose more there than in later iterations.
+The model reacts to ctrl_phase's phase lines, so the sequencer's own
+testbench runs on it; that testbench computes the frames it expects from
+typed-in parameters and its own copy of the transfer equation.
 
 basalt/errsep.py separates frame pairs at R = 1 to 6 into the per-iteration
 gain (the part of the error linear in the signal, fitted once over every
@@ -106,14 +133,16 @@ line runs it on a frame file:
 
 The model bench (benches/model/run.py, one run per corner through that
 corner's netlist with the extracted core) takes the model's parameters from
-its own transistor runs: gain and E0(c) from frame pairs of one iteration at
-codes 0, 64, 128, 192 and 255, noise from the noise bench's .noise estimate,
-and the mismatch sigma from four fixed-seed samples of the fpn deck at code
-128 (an estimate from four samples). It then runs the acquisition through
-the self-test sequencer on the model (17 codes, 20 frame pairs, R = 1 to 6,
-16 x 16), fits the frames with the error separation, and compares the fitted
-gain with the transistors' gain from frame pairs at R = 1 and R = 6 at the
-same five codes, the sequencer's program on the whole bank. Every model
+its own transistor runs: G_1 and E0_1(c) from frame pairs at R = 1, and G and
+E0(c) from the pairs at R = 6 (A_6 = G^5 (G_1 B + E0_1(c)) + S_5(G) E0(c)),
+at codes 0, 64, 128, 192 and 255, noise from the noise bench's .noise
+estimate, and the mismatch sigma from four fixed-seed samples of the fpn
+deck at code 128 (an estimate from four samples). It then runs the
+acquisition through the self-test sequencer on the model (17 codes, 20 frame
+pairs, R = 1 to 6, 16 x 16), fits the frames with the error separation, and
+compares the fitted gain with the transistors' gain from another run, frame
+pairs at R = 2 and 4 at the same five codes (the ratio of the two slopes is
+G^2, whatever the first iteration did), which the parameters never saw. Every model
 figure in these documents says that it comes from the model.
 
 ## Layout
