@@ -71,9 +71,21 @@ datasheet-plots:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole. The bank takes most of the time, so
+# the drawn blocks run beside it on two cores, one after another; each log is
+# printed when all have ended.
+BLOCK_CONFIGS = $(filter-out signoff/bank.toml,$(CONFIGS))
 signoff: rtl layout
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/logs; rm -f build/logs/*.log build/logs/*.status
+	@{ signoff run signoff/bank.toml > build/logs/bank.log 2>&1; echo $$? > build/logs/bank.status; } & \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j 2 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 check: test signoff
 

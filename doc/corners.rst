@@ -133,6 +133,13 @@ these:
   source and cascode stay saturated (below), but these two bias devices do
   not act as current sources at the cold and low-supply corners. This is
   written down as found and not mended yet.
+
+  The table predates the quasi-floating-gate source of vcasn, which took
+  the place of xmpn and xmpnc. The bias deck, run once since at
+  ff_lowvdd_hot with the new source (schematic blocks), reads vcasn at
+  0.889 V, the new devices with at least 0.19 V to spare (xmqr; the units
+  xmqn0 to xmqn5 0.65 V, the replica sink xmn4 1.02 V), and xmn2 0.03 V
+  short of Vdsat. The other crossed corners were not rerun.
 - The input cell sources 0.67 to 1.48 % FS one transfer after code 255 to 0,
   more than 1 % FS at four of the six corners. Most of it is the source's
   own 10 Mohm at the cell's input level (0.72 to 1.08 % FS). The input level

@@ -439,6 +439,24 @@ and the changed plan (M1a to M1i).
        corners (extracted core, other blocks as schematics, one model
        bench run per corner).
      - ``model`` at every corner; ``tests/test_model_fit.py``.
+   * - M2
+     - At fs_cold vcasn dipped from 0.93 to 0.805 V at every register
+       turn-on, and its recovery set the main figure: 50 fF on the line at
+       the bank's top level moved the gain error from 0.147 to 0.227 % at
+       slow_cold, and 150 fF failed the row. The drawn bias generator and
+       its route add about that much.
+     - high
+     - The 2 uA source of vcasn is a quasi-floating-gate PMOS (six lvt 4/1
+       units at gm/ID near 16, gate coupled to vcasn by 0.8 pF, held to a
+       replica through a 1 Mohm triode PMOS), so it pulls the line up hard
+       during a dip; 0.5 uA more supply current. 200 fF of MIM on vcasn now
+       moves the gain error by -0.006 to +0.018 % per iteration over the
+       five corners (make vcasn, extracted core). The drawn bias generator
+       moves it by at most 0.033 % against its schematic (bias_gen.toml,
+       core as schematic). doc/failures.rst keeps the four attempts before
+       it.
+     - ``make vcasn`` (run once, outside CI); ``gain_error`` in
+       ``bias_gen.toml`` and ``bank.toml``.
    * - M1a
      - The figure compares steady gains only. The error separation's
        per-code readout offset F(c) absorbs a first iteration that differs,
@@ -510,3 +528,62 @@ and the changed plan (M1a to M1i).
      - Not mended. No figure rests on the model's frame B level, because
        the error separation uses frame B as read.
      - none.
+
+The vcasn mend (M2) went to another reviewer who had no part in it and saw
+only the specification and the changed plan, in its form with the gate's
+bias resistor off while the gate was low. The reviewer worked through it with
+benches of its own on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Start-up. The gate's bias resistor conducted only through junction
+       leakage while the gate was low, so a supply ramp from 0 V left the
+       gate 37 to 145 mV low and vcasn at 1.25 V (tt, 1.8 V) or 1.53 V (ff,
+       1.98 V, 70 C), for seconds to hours. The benches that start from an
+       operating point could not show it.
+     - high
+     - Found by the pattern bench at the same time (pattern 7.56 % FS at
+       fast_hot). The bias resistor is now a long PMOS in triode, about
+       1 Mohm, which brings the gate back within about 8 us of the ramp at
+       slow_cold. A reset switch would need a phase line into the bias
+       generator, which it does not have.
+     - ``pattern`` at every corner (it ramps vdd from 0 V with the
+       reference on and waits 25 us).
+   * - V2
+     - With the gate held by charge, vcasn follows a supply step: 1.98 to
+       1.62 V in 1 us sends it from 0.932 to 0.687 V (tt), for as long as
+       the gate takes to settle.
+     - medium
+     - With the 1 Mohm resistor the gate settles in a few us rather than
+       seconds, so a step costs a few us of wrong vcasn. No bench steps the
+       supply; the specification's benches hold it constant. Left open.
+     - none.
+   * - V3
+     - A bias device that conducts one way rectifies the dips and shifts
+       vcasn by -5.6 to -6.7 mV with two turn-ons every period.
+     - low
+     - The triode resistor conducts both ways. A static shift of vcasn is
+       common to every transfer.
+     - ``gain`` and ``copy`` at every corner.
+   * - V4
+     - The plan's "back within 0.1 mV by the end of the coarse sample" does
+       not hold at ss cold: 0.3 to 1.3 mV for 300 to 700 fF on the line.
+     - low
+     - The claim is gone from the schematic; what is shown is the gain
+       error's move with 200 fF, at every corner.
+     - ``make vcasn``.
+
+The reviewer also checked and found sound: the operating point and headroom
+at every corner (vcasn 0.870 to 0.986 V, units at 1.87 to 2.30 uA and
+gm/ID 14 to 17), two registers turning on at once and registers turning off,
+stability (one first-order node), noise on vcasn (83 to 95 uV rms, against
+146 to 160 uV for the old line), and the replica's mismatch against the six
+units (sigma of vcasn near 15 mV, common to every register).

@@ -660,3 +660,48 @@ extracted snakes are within 0.02 % of the schematics' lengths (input cell
 479.97 against 480 um, readout 140.015 against 140 um), and an operating
 point at every corner on both versions gave the same resistance within
 0.011 %.
+
+vcasn recovery set the gain, and capacitance on it failed the row
+-----------------------------------------------------------------
+
+vcasn was a bare NMOS diode fed by a fixed 2 uA. A register that turns on
+takes about 37 fC from it, and the line recovered at the rate of that
+current, so any capacitance on it stretched the recovery into the coarse
+sample: 200 fF of MIM at the bank's top level moved the gain error from
+0.118 to 0.418 % at typical and from 0.148 to 0.581 % at slow_cold
+(make vcasn, extracted core), and the drawn bias generator and its route add
+about that much. Four attempts led to the mend:
+
+1. An NMOS source follower driven from a stacked replica ran out of
+   headroom at ss and 0 C: with 0.93 V of body bias the lvt follower needs
+   0.55 to 0.67 V, the stack reached 1.45 V, vcasn fell to 0.837 V and the
+   gain error read 1.02 and 1.27 % at slow_cold and fs_cold.
+2. Coupling the gate of the old 2 uA source to vcasn, with its DC level from
+   vbp, moved the gain by 0.094 to 0.138 % with 200 fF: that source runs in
+   strong inversion and its gm was too low to help.
+3. A quasi-floating-gate source of six lvt 4/1 units at gm/ID near 16, with
+   its gate coupled to vcasn by 0.8 pF and held to a replica by a pseudo
+   resistor in the vdd well, sat 86 to 137 mV away from the replica at
+   slow_cold and sf_cold, and vcasn read 0.76 and 0.63 V.
+4. The same with the pseudo resistor in its own well at the replica level
+   moved the gain by at most 0.007 % with 200 fF, but the device was off
+   while the gate was low. After the supply ramp of the pattern bench the
+   gate was left 87 to 147 mV low, vcasn sat at 1.25 V (typical) and 1.53 V
+   (fast_hot), and pattern read 2.11 and 7.56 % FS (signoff run of the bank,
+   the bias generator as a schematic). Only junction leakage could lift the
+   gate again, over milliseconds to hours depending on the corner.
+
+The gate's bias resistor is now a long PMOS in triode (0.55/20, gate at vss,
+own well at the replica level), about 1 Mohm (0.6 to 2.5 over the corners).
+It passes the dips of tens of ns to the gate, brings the gate back within
+about 8 us of power-up at slow_cold, and leaves the move with 200 fF at
++0.018 % at slow_cold and below 0.013 % elsewhere. A 10 Mohm resistor kept
+more of the boost but left pattern at 1.04 % FS after the ramp.
+
+Couplings to vcasn in the drawn bias generator
+----------------------------------------------
+
+With vcasn on a metal 2 track between vref and vbp, the drawn bias generator
+moved the gain by +0.12 % at fast_hot against its schematic. Removing those
+couplings in the drawing recovered 0.05 to 0.08 %. vcasn now runs on the top
+track beside qg, with a vss track between it and the other lines.

@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from basalt import noise_rank  # noqa: E402
 
 CORNERS = ["typical", "slow_cold", "fast_hot", "sf_cold", "fs_cold"]
-NOTE = "untrimmed, extracted core with schematic input cell, readout and bias"
+NOTE = "untrimmed, every block of the bank drawn and extracted"
 
 
 def printed(log, name):
