@@ -114,7 +114,13 @@ bias reference                    1 uA, from a 10 Mohm, 0.5 pF source
 code current                      0 to 1.7 uA, from a 10 Mohm, 0.5 pF source
 transfer clock                    2.5 MHz (16 cycles of the 40 MHz phase clock)
 VOUT load                         0.2 pF
+power-up to first transfer        10 us with the reference on
 ================================  =====================================
+
+The bias lines need a few us after the supply ramps up: vbp settles with a
+time constant near 2 us, and the gate of the vcasn source comes back to its
+replica within about 8 us at slow_cold. The pattern bench ramps the supply
+from 0 V in 1 us and starts its program 25 us later.
 
 Timing of a transfer
 --------------------
@@ -145,12 +151,11 @@ Specification
 The table gives every row of the specification with its limit and the worst
 figure over the corners (typical, slow_cold, fast_hot, sf_cold and fs_cold
 unless the row names fewer) and codes. Figures marked extracted come from
-the core as drawn and extracted (capacitances, no resistances) inside the
-whole bank, with the input cell, readout and bias generator as schematics
-(sign-off calls these rows "met on the schematic", because those three
-blocks are not drawn). The run is ``bash .ci/run`` on a clean clone of
-f2eb685 (2026-12-20), whose sign-off leaves spec/table.md and
-spec/values.csv in build/signoff/bank and build/signoff/core.
+the whole bank with every block (core, input cell, readout and bias
+generator) as drawn and extracted (capacitances, no resistances). The run
+is ``bash .ci/run`` on a clean clone of CIRUN, whose sign-off leaves
+spec/table.md and spec/values.csv in build/signoff/NAME for each
+configuration.
 
 .. list-table::
    :header-rows: 1
@@ -310,8 +315,10 @@ Notes
 - The model's figures (model_agreement and the fitted gain, offset, fixed
   pattern and noise beside it) come from the real-number model, whose
   parameters the model bench takes from transistor runs of the extracted
-  core at the same corner. Its mismatch sigma is an estimate from four
-  samples.
+  bank at the same corner: a first iteration after a load and a steady one
+  from frame pairs at R = 1 and 6, compared with the transistors' gain from
+  pairs at R = 2 and 4 in a run of its own. Its mismatch sigma is an
+  estimate from four samples.
 - The logic rows come from Icarus (logic bench, reset test) and from the
   routed sequencer with ctrl_phase inside (OpenROAD, sky130_fd_sc_hd, slow
   and fast Liberty with a 5 % derate).
@@ -319,6 +326,5 @@ Notes
   40.5 uW against 25 uW. They gate nothing.
 - The per-iteration gain depends on the program. The gain row uses two
   register pairs interleaved, each register held with its bias off between
-  its transfers; the model bench's single pair with the sequencer's program
-  reads a gain error up to 0.18 % lower (slow_cold), and the model takes its
-  gain from the first iteration after a load.
+  its transfers; the model bench's single pair runs the sequencer's
+  program, with both registers on from the load to frame A.
