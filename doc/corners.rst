@@ -126,8 +126,8 @@ these:
 
 - In bias_gen the cascode of the vcasn feed (xmpnc) runs in triode at
   ff_lowvdd_hot (0.14 V short of Vdsat), and the vcasp mirror (xmn2) at
-  ss_lowrc_cold (0.11 V short). The same deck run by hand at the locked
-  corners shows xmn2 in triode at slow_cold and sf_cold (0.13 V short) and
+  ss_lowrc_cold (0.11 V short). The same deck, run once at the locked
+  corners, shows xmn2 in triode at slow_cold and sf_cold (0.13 V short) and
   xmpnc at fs_cold (0.15 V short). vcasn is set by its NMOS diode and vcasp
   by its PMOS diode, so both lines keep their levels, and the register's
   source and cascode stay saturated (below), but these two bias devices do

@@ -153,7 +153,7 @@ figure over the corners (typical, slow_cold, fast_hot, sf_cold and fs_cold
 unless the row names fewer) and codes. Figures marked extracted come from
 the whole bank with every block (core, input cell, readout and bias
 generator) as drawn and extracted (capacitances, no resistances). The run
-is ``bash .ci/run`` on a clean clone of CIRUN, whose sign-off leaves
+is ``bash .ci/run`` on a clean clone of 28e33e1 (2026-12-21), whose sign-off leaves
 spec/table.md and spec/values.csv in build/signoff/NAME for each
 configuration.
 
@@ -167,114 +167,154 @@ configuration.
      - where
      - source
      - run
+
    * - pattern_typical (pattern.error_pct)
      - at most 3.5 % FS
-     - 0.73 % FS
+     - 0.66 % FS
      - typical
-     - extracted core
+     - extracted bank
      - CI, pattern
+
    * - pattern (pattern.error_pct)
      - at most 3.5 % FS
-     - 0.87 % FS
+     - 1.01 % FS
      - sf_cold
-     - extracted core
+     - extracted bank
      - CI, pattern
+
    * - gain_error (gain.error_pct)
      - at most 0.3 %
-     - 0.208 %
+     - 0.198 %
      - fast_hot
-     - extracted core
+     - extracted bank
      - CI, gain
+
    * - gain_error_stretch
      - at most 0.1 % (stretch)
-     - 0.208 %, missed
+     - 0.198 %, missed
      - fast_hot
-     - extracted core
+     - extracted bank
      - CI, gain
+
    * - core gain_error (core configuration)
      - at most 0.3 %
-     - 0.208 %
+     - 0.196 %
      - fast_hot
-     - extracted core
+     - extracted core, rest schematic
      - CI, core.toml gain
+
+   * - input cell pattern (input_cell configuration)
+     - at most 3.5 % FS
+     - 0.61 % FS
+     - sf_cold
+     - extracted input cell, rest schematic
+     - CI, input_cell.toml pattern
+
+   * - readout pattern (readout configuration)
+     - at most 3.5 % FS
+     - 0.61 % FS
+     - sf_cold
+     - extracted readout, rest schematic
+     - CI, readout.toml pattern
+
+   * - bias generator gain_error (bias_gen configuration)
+     - at most 0.3 %
+     - 0.085 %
+     - fast_hot
+     - extracted bias generator, rest schematic
+     - CI, bias_gen.toml gain
+
    * - offset (copy.offset_pct)
      - within 0.25 % FS, 17 codes
-     - -0.131 % FS
+     - -0.156 % FS
      - fast_hot, code 255
-     - extracted core
+     - extracted bank
      - CI, copy
+
    * - six_iterations (copy.frame_shift_pct)
      - within 3.5 % FS, 17 codes
-     - -0.91 % FS
+     - -1.06 % FS
      - fast_hot, code 255
-     - extracted core
+     - extracted bank
      - CI, copy
+
    * - fixed_pattern (fpn.copy_error_pct)
      - sigma at most 0.15 % FS
-     - 0.061 % FS
-     - fast_hot, code 255
-     - extracted core, 20 samples
+     - 0.105 % FS
+     - slow_cold, code 255
+     - extracted bank, 20 samples
      - CI, fpn
+
    * - random_noise (noise.copy_noise_pct)
      - at most 0.15 % FS rms
-     - 0.141 % FS rms (estimate)
+     - 0.142 % FS rms (estimate)
      - fast_hot
-     - extracted core
+     - extracted bank
      - CI, noise
+
    * - hold_drift (hold.drift_pct)
      - within 1 % FS in 50 us at 70 C
-     - -0.66 % FS
+     - -0.58 % FS
      - fast_hot
-     - extracted core
+     - extracted bank
      - CI, hold
+
    * - power (power.copy_uw)
      - at most 45 uW
-     - 40.5 uW
+     - 41.0 uW
      - typical
-     - extracted core
+     - extracted bank
      - CI, power
+
    * - power_stretch
      - at most 25 uW (stretch)
-     - 40.5 uW, missed
+     - 41.0 uW, missed
      - typical
-     - extracted core
+     - extracted bank
      - CI, power
+
    * - loop_stability (loop.phase_margin_deg)
      - at least 45 deg
      - 88.9 deg
      - fs_cold
-     - extracted core
+     - extracted bank
      - CI, loop
+
    * - model_agreement (model.gain_diff_pct)
      - within 0.1 %
-     - 0.090 %
-     - sf_cold
-     - model against extracted core
+     - 0.038 %
+     - slow_cold
+     - model against extracted bank
      - CI, model
+
    * - logic_bench (logic.failures)
      - 0
      - 0
      -
      - RTL on the model, Icarus
      - CI, logic
+
    * - logic_reset (reset.unknown_outputs)
      - 0
      - 0
      -
      - RTL, Icarus
      - CI, reset
+
    * - flow_setup_slack (flow.setup_slack_ns)
      - at least 0 ns
      - 5.653 ns
      - slow, 5 % derate
      - routed sequencer
      - CI, flow
+
    * - flow_hold_slack (flow.hold_slack_ns)
      - at least 0 ns
      - 0.139 ns
      - fast, 5 % derate
      - routed sequencer
      - CI, flow
+
    * - flow_violations (flow.violations)
      - 0
      - 0
@@ -282,29 +322,59 @@ configuration.
      - routed sequencer
      - CI, flow
 
+Drawn blocks
+------------
+
+Every block is drawn by its own gdstk script and extracted with
+capacitances. Areas and extracted wiring are as signoff prints them in the
+same run.
+
+===========  ================  =================
+block        area              extracted wiring
+===========  ================  =================
+core         7031 um2          844 fF
+input_cell   3249 um2          247 fF
+readout      1048 um2          100 fF
+bias_gen     20162 um2         1007 fF
+===========  ================  =================
+
 Plots
 -----
 
 .. image:: plots/copy_frames.png
 
 Frame A after six iterations less frame B at the 17 codes, per corner (copy
-bench, extracted core, untrimmed).
+bench, extracted bank, untrimmed).
 
 .. image:: plots/gain_corners.png
 
-Per-iteration gain error at each corner (gain bench, extracted core,
+Per-iteration gain error at each corner (gain bench, extracted bank,
 untrimmed), against the 0.3 % limit and the 0.1 % stretch.
 
 .. image:: plots/noise_contributors.png
 
 The largest contributors to the loop term of the copy noise estimate at
-fast_hot, per transfer (noise bench, .noise of the extracted core). The
+fast_hot, per transfer (noise bench, .noise of the extracted bank). The
 coarse memory transistors and their degeneration resistors lead.
 
 .. image:: plots/core_layout.png
 
 The drawn core: four registers in one row and the bus switches, 221.6 by
 31.7 um.
+
+.. image:: plots/input_cell_layout.png
+
+The drawn input cell: the gate line's 480 um resistor, the matched rows in
+their guard rings, and the 40 by 40 um MIM on vg.
+
+.. image:: plots/readout_layout.png
+
+The drawn readout: the PMOS mirror groups above, the NMOS mirror and the
+140 um load below, the enable logic at the right.
+
+.. image:: plots/bias_gen_layout.png
+
+The drawn bias generator: its MIMs in one row over the PMOS and NMOS bands.
 
 Notes
 -----
@@ -322,8 +392,8 @@ Notes
 - The logic rows come from Icarus (logic bench, reset test) and from the
   routed sequencer with ctrl_phase inside (OpenROAD, sky130_fd_sc_hd, slow
   and fast Liberty with a 5 % derate).
-- Two stretch rows are missed: gain error 0.208 % against 0.1 %, and power
-  40.5 uW against 25 uW. They gate nothing.
+- Two stretch rows are missed: gain error 0.198 % against 0.1 %, and power
+  41.0 uW against 25 uW. They gate nothing.
 - The per-iteration gain depends on the program. The gain row uses two
   register pairs interleaved, each register held with its bias off between
   its transfers; the model bench's single pair runs the sequencer's

@@ -435,9 +435,8 @@ and the changed plan (M1a to M1i).
        pairs at R = 1 and 6 at five codes. The transistors' gain comes from
        a run of its own at R = 2 and 4 at the same codes (bench program
        repeats_check), so no frame the model was built from is compared
-       with it. model_agreement now reads 0.027 to 0.037 % at the five
-       corners (extracted core, other blocks as schematics, one model
-       bench run per corner).
+       with it. model_agreement now reads 0.021 to 0.038 % at the five
+       corners (CI run of 28e33e1, every block extracted).
      - ``model`` at every corner; ``tests/test_model_fit.py``.
    * - M2
      - At fs_cold vcasn dipped from 0.93 to 0.805 V at every register
@@ -457,6 +456,17 @@ and the changed plan (M1a to M1i).
        it.
      - ``make vcasn`` (run once, outside CI); ``gain_error`` in
        ``bias_gen.toml`` and ``bank.toml``.
+   * - M3
+     - The README gave 30 minutes and 186 CPU-minutes for CI, measured while
+       the machine ran other simulations; a clean clone at the review took
+       992 s with about 97 CPU-minutes of sign-off runs. Three new
+       configurations come with the drawn blocks.
+     - low
+     - Measured again on a clean clone with an empty HOME: 22.5 minutes on
+       8 cores and 136 CPU-minutes in all (CI run of 28e33e1), with the
+       four block configurations run on two cores beside the bank. A run on
+       two cores was not made.
+     - the CI run in the README.
    * - M1a
      - The figure compares steady gains only. The error separation's
        per-code readout offset F(c) absorbs a first iteration that differs,

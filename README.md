@@ -4,8 +4,8 @@ basalt-copy is the analog register bank of one processing element in a
 processor-per-pixel vision array, on SKY130 (sky130A, 1.8 V devices). It holds
 four signed currents in S2I switched-current registers and copies them over a
 shared current bus, one transfer per 400 ns period of a 2.5 MHz clock, with a
-copy gain error of at most 0.21 % per iteration at every corner on the drawn
-and extracted core.
+copy gain error of at most 0.198 % per iteration at every corner, with every
+block of the bank drawn and extracted.
 
 ## Trying it
 
@@ -17,17 +17,17 @@ back, in codes of full scale:
 
 ```
 register  code written  input cell read  register read back
-reg0               255            255.0               256.3
-reg1                 0              2.7                 3.3
-reg2                85             86.5                88.3
+reg0               255            255.0               255.8
+reg1                 0              2.7                 3.6
+reg2                85             86.5                88.1
 reg3               170            170.7               171.7
 ```
 
 The input cell's code current goes through the readout straight ("input
 cell read") and through the register after one or two transfers ("register
-read back"); the pattern row judges their difference against full scale.
-The table above is from a run with the core, input cell and readout
-extracted and the bias generator as a schematic. The tools it needs are
+read back"); the pattern row judges their difference against full scale
+(0.66 % FS here). The table above is from the pattern bench at typical in
+the CI run of 28e33e1, with every block extracted. The tools it needs are
 listed under "Running it".
 
 ## Block diagram
@@ -64,7 +64,7 @@ timing keeps turn-on transients out of the coarse sample.
 | core | spice/core.spice, layout/core_layout.py | four registers and the bus; drawn by a gdstk script, cleared in Magic and netgen and extracted (C only) |
 | input_cell | spice/input_cell.spice | common-gate NMOS input that holds icode between about 0.1 and 0.15 V, a standing current of about 0.6 uA through the diode that a matched sink takes off the output again, cascoded 1:1 PMOS mirror, output dumped to vss between loads; drawn |
 | readout | spice/readout.spice | cascoded NMOS diode with a 3 uA PMOS bias, NMOS to PMOS cascode mirror into 140 kohm of res_high_po; drawn |
-| bias_gen | spice/bias_gen.spice | cascode bias lines from the 1 uA bench reference through degenerated mirrors, 6.6 pF on vbp, 4 pF on vref, whose replica runs at four times J_f, and a bare 2 uA diode for vcasn |
+| bias_gen | spice/bias_gen.spice | cascode bias lines from the 1 uA bench reference through degenerated mirrors, 6.6 pF on vbp, 4 pF on vref, whose replica runs at four times J_f, and a 2 uA diode for vcasn fed by a quasi-floating-gate PMOS source that pulls the line back up after each register turn-on; drawn |
 | bank | spice/bank.spice | the whole bank |
 | ctrl_phase | rtl/ctrl_phase.sv | one instruction (LOAD, COPY, READ) into the phase lines of a transfer |
 | selftest_seq | rtl/selftest_seq.sv | self-test sequencer: LOAD X, frame B, R iterations, frame A, through ctrl_phase |
@@ -149,80 +149,158 @@ figure in these documents says that it comes from the model.
 
 ![core layout](doc/plots/core_layout.png)
 
-The core (four registers and the bus switches) is drawn by one gdstk script,
-layout/core_layout.py, whose device sizes sit in one table at its top and
-follow the schematics. Each register is one slice of 53.2 um, placed four times
-by reference, with the bus end beside them, 221.6 by 31.7 um (7031 um2) in
-all. A slice has two rows of phase drivers, the NMOS analog row, the PMOS row
-and a band of passives between them (the two degeneration resistors, the
-coarse gate's MIM and the fine gate's MOS capacitor). Mc and Mf carry dummy
-gates and a guard ring each, the storage nets stay on metal 2 straps in their
-own row, and the phase lines cross on metal 3 away from them.
+Every block of the bank is drawn by a short gdstk script of its own, whose
+device sizes sit in one table at its top and follow the schematic. The
+kit's devices (MOSFET with its contacts and junctions, res_high_po snake,
+MIM, taps and guard rings) come from one module, layout/devices.py, that
+every script imports; each script keeps its own placement and wiring, with
+every gate in one orientation and the ports labelled on metal.
 
-signoff/core.toml clears the drawing in Magic and KLayout (DRC) and netgen
-(LVS), extracts it with capacitances (no resistances) and runs the gain bench
-on the extracted core inside the whole bank. signoff/bank.toml uses the same
-extracted core for every bench, with the other blocks as schematics.
+The core (four registers and the bus switches, layout/core_layout.py) is one
+slice of 53.2 um per register, placed four times by reference, with the bus
+end beside them. A slice has two rows of phase drivers, the NMOS analog row,
+the PMOS row and a band of passives between them (the two degeneration
+resistors, the coarse gate's MIM and the fine gate's MOS capacitor). Mc and
+Mf carry dummy gates and a guard ring each, the storage nets stay on metal 2
+straps in their own row, and the phase lines cross on metal 3 away from
+them.
+
+![input cell layout](doc/plots/input_cell_layout.png)
+
+The input cell (layout/input_cell.py) has the 480 um resistor of its gate
+line on the left, the 40 by 40 um MIM on vg on the right, and its matched
+rows between them: the sinks and the standing-current diode, the
+common-gate devices with their gate replica right above them (so icode is
+one short riser), and the PMOS mirror with its cascodes, each row in its
+own guard ring with dummy gates at both ends. The schematic lists each
+finger as drawn, because an 8/2 sink falls in another model bin than the
+4/2 diode it mirrors (doc/failures.rst, "Drawn fingers in another model
+bin").
+
+![readout layout](doc/plots/readout_layout.png)
+
+The readout (layout/readout.py) draws each mirror pair as one two-finger
+device with the drains at the ends and the shared source in the middle, the
+NMOS pair under its cascodes and the PMOS pair over its cascodes, each group
+in a guard ring with dummy gates. The 140 um load is a snake in its own ring,
+and the enable logic sits at the far right, away from the read bus.
+
+![bias generator layout](doc/plots/bias_gen_layout.png)
+
+The bias generator (layout/bias_gen.py) is mostly capacitor: about 11 pF of
+MIM stands in one row over the devices. Below it are the PMOS band (the
+masters, their cascodes, and the six units of the vcasn source with their
+replica in the middle) and the NMOS band (the mirror row from the reference
+diode with its resistors, and the vref replica and vcasn diode). vcasn runs
+on the top track of the channel beside qg, with a vss track between them
+and the other bias lines, because coupling from vcasn to vref and vbp moved
+the gain by up to 0.05 %.
+
+Each block has its own configuration (signoff/core.toml, input_cell.toml,
+readout.toml, bias_gen.toml) that clears the drawing in Magic and KLayout
+(DRC) and netgen (LVS), extracts it with capacitances (no resistances) and
+runs one row of the bank on the extracted block, the rest of the bank as
+schematics: gain for the core and the bias generator, pattern for the input
+cell and the readout. LVS does not compare resistor bodies, so every long
+res_high_po of the extracted netlists was put beside the schematic's in one
+ngspice operating point at typical during design: all agree within 0.03 %
+(input cell 478.51 against 478.54 kohm, readout 140.27 against 140.26 kohm,
+bias generator 164.13, 239.75, 478.54 and 42.75 against 164.14, 239.79,
+478.46 and 42.76 kohm). That check is not part of CI. signoff/bank.toml
+runs every bench with all four blocks extracted.
+
+| block | script | area | extracted wiring | row on the extracted block (worst) |
+|---|---|---|---|---|
+| core | layout/core_layout.py | 7031 um2 (221.6 by 31.7 um) | 844 fF | gain 0.196 % per iteration, fast_hot |
+| input_cell | layout/input_cell.py | 3249 um2 | 247 fF | pattern 0.61 % FS, sf_cold |
+| readout | layout/readout.py | 1048 um2 | 100 fF | pattern 0.61 % FS, sf_cold |
+| bias_gen | layout/bias_gen.py | 20162 um2, about 6150 of it MIM | 1007 fF | gain 0.085 % per iteration, fast_hot |
+
+Areas (BLOCK.area_um2) and wiring capacitance (BLOCK.wiring_fF) are as
+signoff prints them in the CI run of 28e33e1. The bias generator's MIMs sit
+in one row; a second row would make the block about half as wide.
 
 ## Results
 
 The figures below come from `signoff run signoff/bank.toml` in the CI run of
-f2eb685 (`bash .ci/run` on a clean clone, 2026-12-20), with the core drawn
-and extracted (capacitances, no resistances) and the input cell, readout and
-bias generator as schematics with their junction areas. signoff labels the
-analog rows "on the schematic" because those three blocks are not drawn; the
-core in every run is the extracted one. Each row is judged at the five
-locked corners (typical, slow_cold, fast_hot, sf_cold, fs_cold) unless it
-names fewer, and the worst value over corners and codes is shown. Every
+28e33e1 (`bash .ci/run` on a clean clone, 2026-12-21), with every block of
+the bank (core, input cell, readout and bias generator) drawn and extracted
+with capacitances (no resistances), so signoff labels every analog row
+plainly "met" rather than "met on the schematic". Each row is judged at the
+five locked corners (typical, slow_cold, fast_hot, sf_cold, fs_cold) unless
+it names fewer, and the worst value over corners and codes is shown. Every
 figure is untrimmed.
 
 | row | figure | limit | worst | where | source | status |
 |---|---|---|---|---|---|---|
-| pattern_typical | pattern.error_pct | at most 3.5 % FS | 0.73 | typical | extracted core | met |
-| pattern | pattern.error_pct | at most 3.5 % FS | 0.87 | sf_cold | extracted core | met |
-| gain_error | gain.error_pct | at most 0.3 % | 0.208 | fast_hot | extracted core | met |
-| gain_error_stretch | gain.error_pct | at most 0.1 % (stretch) | 0.208 | fast_hot | extracted core | missed, gates nothing |
-| offset | copy.offset_pct, 17 codes | within 0.25 % FS | -0.131 | fast_hot, code 255 | extracted core | met |
-| six_iterations | copy.frame_shift_pct, 17 codes | within 3.5 % FS | -0.91 | fast_hot, code 255 | extracted core | met |
-| fixed_pattern | fpn.copy_error_pct, sigma of 20 samples | at most 0.15 % FS | 0.061 | fast_hot, code 255 | extracted core | met |
-| random_noise | noise.copy_noise_pct (estimate) | at most 0.15 % FS rms | 0.141 | fast_hot | extracted core | met |
-| hold_drift | hold.drift_pct, 50 us at 70 C | within 1 % FS | -0.66 | fast_hot | extracted core | met |
-| power | power.copy_uw | at most 45 uW | 40.5 | typical | extracted core | met |
-| power_stretch | power.copy_uw | at most 25 uW (stretch) | 40.5 | typical | extracted core | missed, gates nothing |
-| loop_stability | loop.phase_margin_deg | at least 45 deg | 88.9 | fs_cold | extracted core | met |
-| model_agreement | model.gain_diff_pct | within 0.1 % | 0.090 | sf_cold | model against extracted core | met |
+| pattern_typical | pattern.error_pct | at most 3.5 % FS | 0.66 | typical | extracted bank | met |
+| pattern | pattern.error_pct | at most 3.5 % FS | 1.01 | sf_cold | extracted bank | met |
+| gain_error | gain.error_pct | at most 0.3 % | 0.198 | fast_hot | extracted bank | met |
+| gain_error_stretch | gain.error_pct | at most 0.1 % (stretch) | 0.198 | fast_hot | extracted bank | missed, gates nothing |
+| offset | copy.offset_pct, 17 codes | within 0.25 % FS | -0.156 | fast_hot, code 255 | extracted bank | met |
+| six_iterations | copy.frame_shift_pct, 17 codes | within 3.5 % FS | -1.06 | fast_hot, code 255 | extracted bank | met |
+| fixed_pattern | fpn.copy_error_pct, sigma of 20 samples | at most 0.15 % FS | 0.105 | slow_cold, code 255 | extracted bank | met |
+| random_noise | noise.copy_noise_pct (estimate) | at most 0.15 % FS rms | 0.142 | fast_hot | extracted bank | met |
+| hold_drift | hold.drift_pct, 50 us at 70 C | within 1 % FS | -0.58 | fast_hot | extracted bank | met |
+| power | power.copy_uw | at most 45 uW | 41.0 | typical | extracted bank | met |
+| power_stretch | power.copy_uw | at most 25 uW (stretch) | 41.0 | typical | extracted bank | missed, gates nothing |
+| loop_stability | loop.phase_margin_deg | at least 45 deg | 88.9 | fs_cold | extracted bank | met |
+| model_agreement | model.gain_diff_pct | within 0.1 % | 0.038 | slow_cold | model against extracted bank | met |
 | logic_bench | logic.failures | 0 | 0 | | RTL on the model, Icarus | met |
 | logic_reset | reset.unknown_outputs | 0 | 0 | | RTL, Icarus | met |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 5.653 | slow | routed sequencer, OpenROAD | met |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.139 | fast | routed sequencer, OpenROAD | met |
 | flow_violations | flow.violations | 0 | 0 | | routed sequencer | met |
 
-`signoff run signoff/bank.toml` ends SIGNOFF PASS. The four planted faults
-are caught: vbp_decoupling by random_noise, vcasn_decoupling (a
-capacitor on vcasn that moves the model's gain) by gain_error, and
-iteration_count (R + 1 iterations) by logic_bench; dummy_phase, in the
-layout, is caught by LVS in `signoff run signoff/core.toml`, which also ends
-SIGNOFF PASS with the gain row of the drawn core met at every corner
-(0.118, 0.147, 0.208, 0.065, 0.002 % per iteration at typical, slow_cold, fast_hot, sf_cold and
-fs_cold, extracted).
+Gain error per corner (% per iteration): 0.111, 0.073, 0.198, 0.053 and
+0.013 at typical, slow_cold, fast_hot, sf_cold and fs_cold. The fixed-pattern
+sigma rose from 0.061 % FS (the run of f2eb685, with the old vcasn line and
+the three blocks as schematics) to 0.105; the likeliest new part is the
+mismatch of the vcasn source's replica against its six units, which a
+review's Monte Carlo put at about 15 mV sigma of vcasn, but the rise was not
+split by contributor.
+
+`signoff run signoff/bank.toml` ends SIGNOFF PASS, and so do core.toml,
+input_cell.toml, readout.toml and bias_gen.toml, each with zero DRC errors
+in Magic and KLayout, an LVS match and its row met at every corner on the
+extracted block (table under "Layout"). The four planted faults are caught:
+vbp_decoupling (the vbp MIMs typed 4 by 4 um) by random_noise,
+vcasn_replica_sink (the vcasn source's replica sink sized as xmn2, which
+moves the model's gain) by gain_error, both in the schematic and the
+layout's size table and rebuilt by `make layout`, and iteration_count
+(R + 1 iterations) by logic_bench; dummy_phase, in the core's layout, is
+caught by LVS in `signoff run signoff/core.toml`.
+
+The cost of drawing the bias generator, from bias_gen.toml with the core as
+a schematic (gain error in % per iteration at typical, slow_cold, fast_hot,
+sf_cold and fs_cold): 0.003, 0.013, 0.085, 0.000 and 0.018 drawn (CI run of
+28e33e1) against 0.003, 0.009, 0.051, 0.029 and 0.025 with the same
+configuration run with `--schematic` during design, so the drawing moves the
+gain by at most 0.033 %.
+
+vcasn takes 200 fF more of MIM at the bank's top level with the gain error
+moving by +0.012, +0.018, +0.008, +0.005 and -0.006 % per iteration at the
+five corners (`make vcasn`, run once during design, extracted core, other
+blocks as schematics), against up to +0.43 % with the old line.
 
 The model bench prints, per corner, the values put into the model (taken
 from its transistor runs) beside what the error separation fits from the
-model's frames (model figures), and the transistors' gain over the
-sequencer's program. Offsets are means over the codes, in % FS per iteration:
+model's frames (model figures), and the transistors' gain from the pairs at
+R = 2 and 4. Offsets are means over the codes, in % FS per iteration:
 
-| corner | gain_diff_pct | transistors' G | model G in / fitted | offset in / fitted | FPN in / fitted | noise in / fitted |
-|---|---|---|---|---|---|---|
-| typical | 0.046 | 0.99971 | 1.00018 / 1.00018 | 0.014 / 0.028 | 0.029 / 0.028 | 0.126 / 0.125 |
-| slow_cold | 0.041 | 1.00028 | 1.00064 / 1.00069 | -0.015 / -0.001 | 0.022 / 0.021 | 0.114 / 0.113 |
-| fast_hot | 0.015 | 0.99890 | 0.99896 / 0.99905 | 0.040 / 0.052 | 0.025 / 0.024 | 0.141 / 0.141 |
-| sf_cold | 0.090 | 0.99960 | 1.00052 / 1.00050 | -0.026 / -0.012 | 0.023 / 0.022 | 0.124 / 0.123 |
-| fs_cold | 0.076 | 1.00071 | 1.00151 / 1.00147 | -0.014 / 0.002 | 0.032 / 0.031 | 0.119 / 0.118 |
+| corner | gain_diff_pct | transistors' G | model G_1 in | model G in / fitted | offset E0_1 in | offset E0 in / fitted | FPN in / fitted | noise in / fitted |
+|---|---|---|---|---|---|---|---|---|
+| typical | 0.021 | 0.99962 | 1.00006 | 0.99974 / 0.99983 | 0.009 | 0.040 / 0.043 | 0.053 / 0.052 | 0.126 / 0.126 |
+| slow_cold | 0.038 | 0.99979 | 1.00072 | 1.00004 / 1.00016 | -0.004 | 0.050 / 0.053 | 0.053 / 0.052 | 0.113 / 0.113 |
+| fast_hot | 0.024 | 0.99866 | 0.99858 | 0.99875 / 0.99891 | 0.029 | 0.041 / 0.043 | 0.058 / 0.057 | 0.142 / 0.141 |
+| sf_cold | 0.035 | 0.99922 | 1.00045 | 0.99947 / 0.99957 | -0.011 | 0.042 / 0.045 | 0.048 / 0.047 | 0.124 / 0.123 |
+| fs_cold | 0.033 | 1.00067 | 1.00153 | 1.00091 / 1.00100 | -0.016 | 0.038 / 0.040 | 0.048 / 0.047 | 0.119 / 0.119 |
 
-The model's gain comes from the first iteration after a load, the
-transistors' from iterations 2 to 6 of the same program, and that is most
-of the difference at the cold corners. The model's mismatch sigma is an
-estimate from four samples at code 128.
+The model's steady gain comes from iterations 2 to 6 of the pairs at R = 1
+and 6, the transistors' from iterations 3 and 4 of the pairs at R = 2 and 4
+in another run; the difference left (0.021 to 0.038 %) was not split
+further. The model's mismatch sigma is an estimate from four samples at
+code 128.
 
 Random copy noise per corner, from the same run (% FS rms per iteration,
 estimate):
@@ -230,10 +308,10 @@ estimate):
 | corner | copy_noise_pct | loop term | kT/C term | bias term | tau_f |
 |---|---|---|---|---|---|
 | typical | 0.126 | 0.087 | 0.017 | 0.012 | 129 ns |
-| slow_cold | 0.114 | 0.078 | 0.016 | 0.010 | 136 ns |
-| fast_hot | 0.141 | 0.097 | 0.019 | 0.013 | 122 ns |
+| slow_cold | 0.113 | 0.078 | 0.016 | 0.010 | 136 ns |
+| fast_hot | 0.142 | 0.097 | 0.019 | 0.013 | 122 ns |
 | sf_cold | 0.124 | 0.085 | 0.017 | 0.011 | 122 ns |
-| fs_cold | 0.119 | 0.082 | 0.016 | 0.012 | 133 ns |
+| fs_cold | 0.119 | 0.082 | 0.016 | 0.012 | 132 ns |
 
 Noise is an estimate: ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise bench adds, in power, the .noise of the
@@ -282,31 +360,39 @@ While designing, one bench at one corner:
 
     make bench BENCH=gain CORNER=fast_hot
 
+The element's main job at typical, in about a minute (see "Trying it"):
+
+    make demo
+
 `make rtl` builds the d_cosim model and records the phase lines of the bench
 programs into build/phases. `make gmid` sweeps the gm/ID tables into
 build/gmid and remakes doc/plots/gmid.png, which is committed. `make layout`
-draws the core into build/gds/core.gds (never committed), and `make
-layout-plot` also remakes doc/plots/core_layout.png. `make datasheet-plots`
+draws the four blocks into build/gds/BLOCK.gds (never committed), and `make
+layout-plot` also remakes doc/plots/BLOCK_layout.png. `make datasheet-plots`
 remakes the datasheet's plots from a whole run of signoff/bank.toml (left in
 build/signoff/bank by `make signoff`). `make crossed` runs the crossed
-corners of doc/corners.rst, once and outside CI.
+corners of doc/corners.rst, and `make vcasn` the gain bench with and without
+200 fF more on vcasn, each once and outside CI. `make signoff` runs the bank
+on all cores and the four drawn blocks beside it on two, one after another,
+and prints each log when all have ended.
 
 ## CI time
 
-The whole CI run (`bash .ci/run` on a clean clone, 8 cores) took 30
-minutes, of which signoff's runs of both configurations summed to 186
-CPU-minutes, measured on f2eb685 on this machine. The copy bench (17
-codes at five corners on the extracted core, 66 CPU-minutes), the model
-bench (34) and the mismatch run (38) are most of it. That is over
-the 30 minutes that CI aims at and over a budget of 160 CPU-minutes; eight
-ngspice runs at once take about 1.7 times as long each as one alone, so a
-machine with fewer cores needs fewer CPU-minutes but more time.
+The whole CI run (`bash .ci/run` on a clean clone of 28e33e1, 8 cores, an
+empty HOME) took 22.5 minutes, 1348 s of it from `make all` to the end of
+sign-off, and 136 CPU-minutes in all (the run's user time). The bank's rows
+took 1139 s and its faults 164 s; the four block configurations, on two
+cores beside the bank, were done after about 15 minutes. The copy bench, the
+mismatch run and the model bench (now with two frames runs per corner, about
+6.5 CPU-minutes each) are most of the CPU time. A run with `taskset -c 0,1`
+was not made; from the CPU time it would take at least 70 minutes.
 
 ## Open items
 
-signoff/pending is empty: every row of the specification is met, and every
-part is built. Two stretch rows are missed (gain error 0.208 % against 0.1 %,
-power 40.5 uW against 25 uW); they gate nothing.
+signoff/pending is empty: every row of the specification is met with every
+block drawn and extracted, and every part is built. Two stretch rows are
+missed (gain error 0.198 % against 0.1 %, power 41.0 uW against 25 uW); they
+gate nothing.
 
 Some findings are recorded and not mended, because every binding row is met
 with them:
@@ -314,18 +400,23 @@ with them:
 - At fs_cold the loop bench reads 0.10 V of overdrive on the load switch,
   0.12 V on the bus switches and 0.13 V on sc and rd, short of the plan's
   0.15 V (design review, L4 and D4).
-- Two bias_gen devices (xmn2, xmpnc) run in triode at the cold and
-  low-supply corners, locked and crossed (doc/corners.rst).
+- xmn2 in the bias generator runs in triode at the cold and low-supply
+  corners (doc/corners.rst); the other crossed corners were not rerun
+  with the new vcasn source.
 - The fine phase leaves about a tenth of the coarse error, because tau_f
   (122 to 136 ns) is set by the noise row, and the coarse dummy (5/8 of its
   switch) cancels part of what is left (design review, C5, D2 and D3).
-- The model's gain (first iteration after a load) and the transistors' (later
-  iterations) differ by up to 0.090 % at sf_cold, within the 0.1 % of the row
-  but with little margin.
+- The vcasn source's gate is held by charge: a supply step moves vcasn for
+  the few us that its 1 Mohm bias resistor takes, and after power-up the
+  bank needs about 10 us before its first transfer. No bench steps the
+  supply (design review, V2).
+- With 200 fF more on vcasn the gain moves by 0.018 % at slow_cold, against
+  the 0.02 % asked, and the bench scatters by about 0.005 %.
+- model_agreement checks the steady gain; the model's first iteration is
+  checked by the logic bench only (design review, M1a).
 - The transistor decks replay the bench programs, which issue the same
   transfers as the self-test sequencer, not a recording of the sequencer
   itself (design review, E5).
-- CI time, above.
 
 doc/design_review.rst keeps the reviews of the plan and of its changes with
 the run that covers each finding, doc/failures.rst the design failures met so
