@@ -1,9 +1,11 @@
 """Print the figures of a crossed-corner run as one table, corners across."""
 
-import re
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from basalt.logs import read_figures  # noqa: E402
 
 CONFIG = Path(__file__).with_name("crossed.toml")
 
@@ -31,22 +33,6 @@ FIGURES = [
     ("bias", "margin_source_v", "register source Vds - Vdsat (V)"),
     ("bias", "margin_cascode_v", "register cascode Vds - Vdsat (V)"),
 ]
-
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
-def read_figures(log):
-    """Last value of each 'name = number' line of an ngspice log."""
-    figures = {}
-    if log.is_file():
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line)
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    pass
-    return figures
 
 
 def least_margin_device(figures):

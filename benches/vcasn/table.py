@@ -1,24 +1,15 @@
 """Gain error per corner with vcasn bare and with 200 fF of MIM on it."""
 
-import re
 import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from basalt.logs import read_figures  # noqa: E402
+
 LOCK = Path(__file__).resolve().parents[2] / "signoff" / "bank.limits.toml"
 LOADS = ("bare", "mim")
 LIMIT = 0.02
-FIGURE_LINE = re.compile(r"^(error_pct|gain) = (\S+)\s*$")
-
-
-def read_figures(log):
-    figures = {}
-    if log.is_file():
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def main(folder):
