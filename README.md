@@ -385,7 +385,9 @@ took 1139 s and its faults 164 s; the four block configurations, on two
 cores beside the bank, were done after about 15 minutes. The copy bench, the
 mismatch run and the model bench (now with two frames runs per corner, about
 6.5 CPU-minutes each) are most of the CPU time. A run with `taskset -c 0,1`
-was not made; from the CPU time it would take at least 70 minutes.
+was not made; from the CPU time it would take at least 70 minutes. The last
+clean-clone run before this text, of 0060a05, took 19.3 minutes and
+117 CPU-minutes, with every figure equal to those above.
 
 ## Open items
 
