@@ -12,13 +12,13 @@
 // transfers, Y <- X and X <- Y) has the per-iteration gain G and offset E0(c)
 // that the transistors show. A load and the first iteration after it (the
 // content's first two hops) take G_1 and E0_1(c) in their place, because the
-// transistors lose more there than in later iterations. c is the code of l_src. delta is a fixed draw for
-// each element and register, eps a fresh draw for every transfer, each from
-// one seeded generator; their per-transfer sigmas are the per-iteration figures
-// over sqrt(1 + G). The phase lines come from ctrl_phase: a register stores
-// when its sf falls what was on the bus when its sf rose (the input cell if
-// ld was high, otherwise the register whose bus switch was on), and a frame
-// is taken when frame rises.
+// transistors lose more there than in later iterations. c is the code of
+// l_src. delta is a fixed draw for each element and register, eps a fresh
+// draw for every transfer, each from one seeded generator; their per-transfer
+// sigmas are the per-iteration figures over sqrt(1 + G). The phase lines come
+// from ctrl_phase: a register stores when its sf falls what was on the bus
+// when its sf rose (the input cell if ld was high, otherwise the register
+// whose bus switch was on), and a frame is taken when frame rises.
 
 // Parameters from the model bench, one "name value..." line each, and comment
 // lines that start with "# "
@@ -32,6 +32,7 @@ module copy_parameters #(
   real offset_pct[0:MAX_CODES-1];
   real offset_first_pct[0:MAX_CODES-1];
   logic first_given;
+  logic first_offsets_given;
   real offset_code[0:MAX_CODES-1];
   integer offset_points;
   real fpn_sigma_pct;
@@ -91,6 +92,7 @@ module copy_parameters #(
     offset_code[0] = 0.0;
     offset_pct[0] = 0.0;
     first_given = 1'b0;
+    first_offsets_given = 1'b0;
     fd = $fopen(PARAMS, "r");
     if (fd == 0) begin
       $fatal(1, "copy_parameters: cannot open %0s", PARAMS);
@@ -116,8 +118,10 @@ module copy_parameters #(
           for (k = 0; k < offset_points; k = k + 1) status = $fscanf(fd, "%f", offset_code[k]);
         else if (name == "offset_pct")
           for (k = 0; k < offset_points; k = k + 1) status = $fscanf(fd, "%f", offset_pct[k]);
-        else if (name == "offset_first_pct")
+        else if (name == "offset_first_pct") begin
           for (k = 0; k < offset_points; k = k + 1) status = $fscanf(fd, "%f", offset_first_pct[k]);
+          first_offsets_given = 1'b1;
+        end
         else begin
           $fatal(1, "copy_parameters: unknown name %0s in %0s", name, PARAMS);
         end
@@ -129,6 +133,9 @@ module copy_parameters #(
     $fclose(fd);
 
     // without a first iteration of its own, every iteration is a steady one
+    if (first_given != first_offsets_given) begin
+      $fatal(1, "copy_parameters: gain_first and offset_first_pct come together in %0s", PARAMS);
+    end
     if (!first_given) begin
       gain_first = gain;
       for (k = 0; k < MAX_CODES; k = k + 1) offset_first_pct[k] = offset_pct[k];
