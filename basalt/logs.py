@@ -1,4 +1,5 @@
-"""Figures printed by ngspice decks as 'name = number' lines."""
+"""Figures printed by ngspice decks as 'name = number' lines, and the
+plain-text tables that the make targets print of them."""
 
 import re
 from pathlib import Path
@@ -20,3 +21,13 @@ def read_figures(log):
                 except ValueError:
                     pass
     return figures
+
+
+def simple_table(header, rows):
+    """A reStructuredText simple table of strings, columns as wide as their
+    widest cell."""
+    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines + [rule])

@@ -1,6 +1,6 @@
 """Figures read from ngspice logs."""
 
-from basalt.logs import read_figures
+from basalt.logs import read_figures, simple_table
 
 
 def test_last_value_of_each_name_and_no_words(tmp_path):
@@ -12,3 +12,15 @@ def test_last_value_of_each_name_and_no_words(tmp_path):
 
 def test_a_missing_log_gives_nothing(tmp_path):
     assert read_figures(tmp_path / "absent.log") == {}
+
+
+def test_simple_table_widens_each_column_to_its_widest_cell():
+    text = simple_table(["corner", "gain (%)"], [["typical", "0.1011"], ["fs_cold", "-0.0064"]])
+    assert text.splitlines() == [
+        "=======  ========",
+        "corner   gain (%)",
+        "=======  ========",
+        "typical  0.1011",
+        "fs_cold  -0.0064",
+        "=======  ========",
+    ]

@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from basalt.logs import read_figures  # noqa: E402
+from basalt.logs import read_figures, simple_table  # noqa: E402
 
 CONFIG = Path(__file__).with_name("crossed.toml")
 
@@ -59,14 +59,7 @@ def main(folder):
     rows.append(["least bias_gen device"] + [least_margin_device(logs["bias", corner]) for corner in corners])
 
     header = ["figure"] + corners
-    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    print(rule)
-    print("  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
-    print(rule)
-    for row in rows:
-        print("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
-    print(rule)
+    print(simple_table(header, rows))
 
 
 if __name__ == "__main__":

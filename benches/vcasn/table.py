@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from basalt.logs import read_figures  # noqa: E402
+from basalt.logs import read_figures, simple_table  # noqa: E402
 
 LOCK = Path(__file__).resolve().parents[2] / "signoff" / "bank.limits.toml"
 LOADS = ("bare", "mim")
@@ -28,14 +28,7 @@ def main(folder):
         worst = max(worst, abs(difference))
         rows.append([corner, f"{errors[0]:.4f}", f"{errors[1]:.4f}", f"{difference:+.4f}"])
 
-    widths = [max(len(row[column]) for row in rows + [header]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    print(rule)
-    print("  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
-    print(rule)
-    for row in rows:
-        print("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
-    print(rule)
+    print(simple_table(header, rows))
     verdict = "within" if worst < LIMIT else "NOT within"
     print(f"largest move {worst:.4f} % per iteration, {verdict} {LIMIT} %")
     return 0 if worst < LIMIT else 1
