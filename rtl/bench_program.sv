@@ -64,13 +64,16 @@ module bench_program (
 
   // Program table. The trailing numbers are the program slots (transfers after
   // the start) that each entry covers, which the SPICE decks use for timing.
-  function automatic entry_t program_entry(input logic [2:0] number, input logic [6:0] index);
+  function automatic entry_t program_entry(input logic [2:0] number, input logic [7:0] index);
     entry_t e;
-    logic [6:0] position;
-    logic [6:0] check_position;
-    // place within a code's 20 entries of PROG_REPEATS, 18 of PROG_REPEATS_CHECK
-    position = (index - 7'd2) % 7'd20;
-    check_position = (index - 7'd2) % 7'd18;
+    logic [7:0] position;
+    logic [7:0] check_position;
+    logic [7:0] rotation;
+    // place within a code's 20 entries of PROG_REPEATS, 18 of PROG_REPEATS_CHECK,
+    // and within the three copies of PROG_HOLD's busy hold
+    position = (index - 8'd2) % 8'd20;
+    check_position = (index - 8'd2) % 8'd18;
+    rotation = (index - 8'd17) % 8'd3;
     e = stop();
     case (number)
       PROG_PATTERN:
@@ -175,7 +178,20 @@ module bench_program (
           6'd10: e = idle(123);                  // 11-133
           6'd11: e = read(0);                    // 134   50 us after slot 9
           6'd12: e = read(2);                    // 135
-          default: e = stop();                   // 136-
+          6'd13: e = load(0);                    // 136   code 255
+          6'd14: e = copy(0, 1);                 // 137
+          6'd15: e = copy(1, 0);                 // 138
+          6'd16: e = read(0);                    // 139
+          default:
+            // the other three copy in turn while reg0 holds
+            if (index < 8'd141)                  // 140-263
+              case (rotation)
+                8'd0: e = copy(2, 3);
+                8'd1: e = copy(3, 1);
+                default: e = copy(1, 2);
+              endcase
+            else if (index == 8'd141) e = read(0); // 264  50 us after slot 139
+            else e = stop();                     // 265-
         endcase
 
       PROG_FPN:
@@ -195,18 +211,18 @@ module bench_program (
       // Frame pairs at R = 1 and R = 6 at five codes in a row, the self-test
       // sequencer's program: load, frame B, R iterations, frame A
       PROG_REPEATS:
-        if (index == 7'd0) e = read(INPUT_CELL); // 0     code 255
-        else if (index == 7'd1) e = read(NOTHING); // 1   V0, first code settles
-        else if (index < 7'd102)
+        if (index == 8'd0) e = read(INPUT_CELL); // 0     code 255
+        else if (index == 8'd1) e = read(NOTHING); // 1   V0, first code settles
+        else if (index < 8'd102)
           case (position)                        // 2 + 20k ...
-            7'd0: e = load(0);                   //       code k
-            7'd1: e = read(0);                   //       frame B, R = 1
-            7'd2: e = copy(0, 1);
-            7'd3: e = copy(1, 0);
-            7'd4: e = read(0);                   //       frame A, R = 1
-            7'd5: e = load(0);
-            7'd6: e = read(0);                   //       frame B, R = 6
-            7'd19: e = read(0);                  //       frame A, R = 6, next code settles
+            8'd0: e = load(0);                   //       code k
+            8'd1: e = read(0);                   //       frame B, R = 1
+            8'd2: e = copy(0, 1);
+            8'd3: e = copy(1, 0);
+            8'd4: e = read(0);                   //       frame A, R = 1
+            8'd5: e = load(0);
+            8'd6: e = read(0);                   //       frame B, R = 6
+            8'd19: e = read(0);                  //       frame A, R = 6, next code settles
             default:
               e = position[0] ? copy(0, 1) : copy(1, 0);
           endcase
@@ -214,18 +230,18 @@ module bench_program (
       // The same at R = 2 and R = 4, which the model bench compares the
       // register model with
       PROG_REPEATS_CHECK:
-        if (index == 7'd0) e = read(INPUT_CELL); // 0     code 255
-        else if (index == 7'd1) e = read(NOTHING); // 1   V0, first code settles
-        else if (index < 7'd92)
+        if (index == 8'd0) e = read(INPUT_CELL); // 0     code 255
+        else if (index == 8'd1) e = read(NOTHING); // 1   V0, first code settles
+        else if (index < 8'd92)
           case (check_position)                  // 2 + 18k ...
-            7'd0: e = load(0);                   //       code k
-            7'd1: e = read(0);                   //       frame B, R = 2
-            7'd6: e = read(0);                   //       frame A, R = 2
-            7'd7: e = load(0);
-            7'd8: e = read(0);                   //       frame B, R = 4
-            7'd17: e = read(0);                  //       frame A, R = 4, next code settles
+            8'd0: e = load(0);                   //       code k
+            8'd1: e = read(0);                   //       frame B, R = 2
+            8'd6: e = read(0);                   //       frame A, R = 2
+            8'd7: e = load(0);
+            8'd8: e = read(0);                   //       frame B, R = 4
+            8'd17: e = read(0);                  //       frame A, R = 4, next code settles
             default:
-              if (check_position < 7'd6) e = check_position[0] ? copy(1, 0) : copy(0, 1);
+              if (check_position < 8'd6) e = check_position[0] ? copy(1, 0) : copy(0, 1);
               else e = check_position[0] ? copy(0, 1) : copy(1, 0);
           endcase
 
@@ -235,7 +251,7 @@ module bench_program (
   endfunction
 
   // Sequencing
-  logic [6:0] index;
+  logic [7:0] index;
   logic [7:0] repeats;
   entry_t entry;
 
@@ -247,7 +263,7 @@ module bench_program (
       repeats <= '0;
     end else if (slot == STEP_CYCLE && entry.count != 8'd0) begin
       if (repeats + 8'd1 >= entry.count) begin
-        index <= index + 7'd1;
+        index <= index + 8'd1;
         repeats <= '0;
       end else begin
         repeats <= repeats + 8'd1;

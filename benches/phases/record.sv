@@ -6,7 +6,7 @@
 // the edge that moves them.
 module record;
   parameter integer PROG = 1;
-  parameter real STOP_NS = 60000.0;
+  parameter real STOP_NS = 120000.0;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;

@@ -404,6 +404,14 @@ module tb_ctrl_phase;
       3: begin
         idle(2); read(5); idle(1); read(4); idle(1); load(0); idle(1); load(2);
         read(0); read(2); idle(123); read(0); read(2);
+        load(0); copy(0, 1); copy(1, 0); read(0);
+        for (int k = 0; k < 124; k++)
+          case (k % 3)
+            0: copy(2, 3);
+            1: copy(3, 1);
+            default: copy(1, 2);
+          endcase
+        read(0);
       end
       4: begin
         read(4); read(5); load(0);
