@@ -1,4 +1,4 @@
-loop: phase margin of the coarse and fine sampling loops, switch overdrive
+loop: phase margin of the sampling loops and the vcasn regulator, switch overdrive
 * A small-signal analysis needs one fixed phase, which the clocked logic
 * cannot hold, so the phase pins are held by DC sources here.
 * Margin: an AC current into X closes each loop, and the sampled gate answers
@@ -10,6 +10,8 @@ loop: phase margin of the coarse and fine sampling loops, switch overdrive
 *   coarse_high  reg1 samples code 255 from the input cell (Mc at J_c + FS)
 *   coarse_low   reg2 samples -FS from reg0 (Mc at J_c - FS)
 *   fine         reg3 samples the fine error of a code-255 load
+*   vcasn        vcasn follows its replica vcasn_ref, with reg3 on, and the
+*                AC current goes into vcasn_ref
 
 .csparam vsup = {vdd}
 
@@ -23,7 +25,8 @@ vhold_c0 xcore.xreg0.gc 0 0
 vhold_f0 xcore.xreg0.gf 0 0
 vhold_c3 xcore.xreg3.gc 0 0
 
-* AC test currents into X
+* AC test currents into X and into the vcasn regulator's reference
+itest_r 0 vcasn_ref 0
 itest_1 0 xcore.x1 0
 itest_2 0 xcore.x2 0
 itest_3 0 xcore.x3 0
@@ -129,6 +132,20 @@ meas ac hn find hmag at=fn
 let zeta = 1 / (2 * hn)
 let pm = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
 set pm_fine = $&pm
+alter @itest_3[acmag] = 0
+
+* vcasn regulator
+alter @itest_r[acmag] = 1
+ac dec 50 1k 100g
+let h = v(vcasn) / v(vcasn_ref)
+let h = h / h[0]
+let phase = cph(h) * 180 / pi
+let hmag = mag(h)
+meas ac fn when phase = -90 fall=1
+meas ac hn find hmag at=fn
+let zeta = 1 / (2 * hn)
+let pm = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
+set pm_vcasn = $&pm
 
 * switch overdrive; Vth is taken at the highest level the data switches pass,
 * which is conservative for the lower nodes. The cascode-gate switch is a
@@ -173,8 +190,10 @@ echo "overdrive_rd_v = $&x"
 echo "phase_margin_deg = $pm_coarse_high"
 echo "phase_margin_deg = $pm_coarse_low"
 echo "phase_margin_deg = $pm_fine"
+echo "phase_margin_deg = $pm_vcasn"
 echo "pm_coarse_high_deg = $pm_coarse_high"
 echo "pm_coarse_low_deg = $pm_coarse_low"
 echo "pm_fine_deg = $pm_fine"
+echo "pm_vcasn_deg = $pm_vcasn"
 .endc
 .end

@@ -25,7 +25,7 @@ vrd rd 0 0
 
 * the bank's blocks at deck level, as in spice/bank.spice, so that probes into
 * the core reach the extracted netlist's flat names too
-xbias iref vbp vcasp vcasn vref vbr vdd 0 bias_gen
+xbias iref vbp vcasp vcasn vref vbr vcasn_ref vdd 0 bias_gen
 xinput icode xin ld vbr vcasp vdd 0 input_cell
 xcore xin xrd en0 en1 en2 en3 b0 b1 b2 b3 sc0 sc1 sc2 sc3 sf0 sf1 sf2 sf3
 + sr0 sr1 sr2 sr3 ld rd vbp vcasp vcasn vref vdd 0 core

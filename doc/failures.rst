@@ -705,3 +705,41 @@ With vcasn on a metal 2 track between vref and vbp, the drawn bias generator
 moved the gain by +0.12 % at fast_hot against its schematic. Removing those
 couplings in the drawing recovered 0.05 to 0.08 %. vcasn now runs on the top
 track beside qg, with a vss track between it and the other lines.
+
+A held register read back another current after the others had copied
+----------------------------------------------------------------------
+
+The hold bench held reg0 with the rest of the bank idle. Held for 50 us while
+the other three registers copied in turn (2 to 3, 3 to 1, 1 to 2), so that
+each of them turned its bias on and off every third transfer, reg0 drifted
+-1.29 % FS at fast_hot and -1.18 % FS at slow_cold (70 C, extracted bank),
+against -0.54 for the same program with the others idle. The storage gates
+drooped alike in both cases. The shared lines did not: a register that turns
+on takes about 37 fC from vcasn for its cascode gates and dumps it to vss
+when it turns off, so each turn-on a transfer loads vcasn with about 0.1 uA.
+The quasi-floating-gate source's dc current was fixed by its replica, so
+that load came out of the vcasn diode (about 90 kohm), and vcasn sat at
+another level while the registers were busy. The review of that source had
+taken such a shift as common to every transfer; it is not common to a write
+and a read with a hold between them.
+
+Probes on the busy hold at fast_hot, each with one line held ideal at its
+level at the first read (signoff sim, extracted bank): none -1.29, vbp
+-1.10, vcasp -1.38, vcasn -0.93, vref -1.29, vbr -1.30, and vbp with vcasn
+-0.76 % FS. Three changes were tried before the mend:
+
+1. A larger coarse-gate MIM (68 fF, then 90 fF in a band 2.5 um taller) cut
+   the storage-gate droop and the drain's coupling into the gate, and read
+   -1.02 and -0.89 % FS at fast_hot. It leaves the lines as they were, and
+   with vbp and vcasn held ideal the same core read -0.44.
+2. Half the NMOS cascode's width (xmcc 2/1), for less charge a turn-on, read
+   -0.95 at fast_hot and -1.13 at slow_cold with the 90 fF MIM, because Mc
+   came nearer triode at full scale; the input cell's load switch kept only
+   0.08 V of overdrive at fs_cold and slow_cold.
+3. An OTA on the source's gate, comparing vcasn with a replica of its diode,
+   in place of the replica and the 1 Mohm bias resistor that set the gate's
+   dc level. The source then supplies the load and the diode stays at the
+   replica's current density. The busy hold reads -0.65 % FS at fast_hot and
+   -0.49 at slow_cold (idle holds -0.58 and -0.47), with the core unchanged.
+
+The third is the mend.

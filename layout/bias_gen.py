@@ -14,12 +14,17 @@ SIZES = {
     "xmn1": ("nfet", 1.5, 5, "vbp iref s1"),
     "xmn2": ("nfet", 1.5, 10, "vcasp iref s2"),
     "xmn3": ("nfet", 1.5, 5, "vbr iref s3"),
-    "xmn4": ("nfet", 1.5, 20, "qref iref s4"),
+    "xmn4": ("nfet", 1.5, 20, "ot iref s4"),
 
     # vref replica and the vcasn diode
     "xmfc": ("nfet", 2.4, 1, "vref vcasn df"),
     "xmf": ("nfet_lvt", 3, 1, "df vref sf_deg"),
     "xmnc": ("nfet", 0.84, 6, "vcasn vcasn vss"),
+    "xmnr": ("nfet", 0.42, 12, "vcasn_ref vcasn_ref vss"),
+
+    # OTA input pair
+    "xmoa": ("nfet", 2, 2, "oa vcasn ot"),
+    "xmob": ("nfet", 2, 2, "qg vcasn_ref ot"),
 
     # PMOS masters
     "xmp0": ("pfet_lvt", 1.2, 15, "p0 vbp vdd"),
@@ -27,23 +32,25 @@ SIZES = {
     "xmpf": ("pfet_lvt", 4.4, 20, "pf1 vbp vdd"),
     "xmpf2": ("pfet_lvt", 4.4, 20, "pf vbp pf1"),
     "xmpc": ("pfet_lvt", 0.42, 20, "vcasp vcasp vdd"),
+    "xmrs1": ("pfet_lvt", 1.2, 15, "pq vbp vdd"),
+    "xmrs2": ("pfet_lvt", 1.2, 15, "vcasn_ref vbp pq"),
 
     # PMOS cascodes
     "xmp0c": ("pfet_lvt", 2.4, 1.5, "vbp vcasp p0"),
     "xmprc": ("pfet_lvt", 2.4, 1.5, "vbr vcasp pr"),
     "xmpfc": ("pfet_lvt", 4.8, 1.5, "vref vcasp pf"),
 
-    # vcasn source, its replica in the middle
+    # vcasn source
     "xmqn0": ("pfet_lvt", 4, 1, "vcasn qg vdd"),
     "xmqn1": ("pfet_lvt", 4, 1, "vcasn qg vdd"),
     "xmqn2": ("pfet_lvt", 4, 1, "vcasn qg vdd"),
-    "xmqr": ("pfet_lvt", 4, 1, "qref qref vdd"),
     "xmqn3": ("pfet_lvt", 4, 1, "vcasn qg vdd"),
     "xmqn4": ("pfet_lvt", 4, 1, "vcasn qg vdd"),
     "xmqn5": ("pfet_lvt", 4, 1, "vcasn qg vdd"),
 
-    # qg's bias resistor, in its own well at qref
-    "xmqs": ("pfet", 0.55, 20, "qg vss qref"),
+    # OTA load
+    "xmla": ("pfet_lvt", 1, 2, "oa oa vdd"),
+    "xmlb": ("pfet_lvt", 1, 2, "qg oa vdd"),
 }
 
 # res_high_po: W, L (um) and the nets of the lower and upper end
@@ -69,17 +76,20 @@ MIMS = {
 
 # Groups, each in its own guard ring, left to right. A matched row carries a
 # dummy gate at each end with the length of its neighbour.
-NMOS_GROUPS = [(["xmn0", "xmn1", "xmn2", "xmn3", "xmn4"], True), (["xmfc", "xmf", "xmnc"], False)]
-PMOS_GROUPS = [(["xmp0", "xmpr", "xmpf", "xmpf2", "xmpc"], True), (["xmp0c", "xmprc", "xmpfc"], False),
-               (["xmqn0", "xmqn1", "xmqn2", "xmqr", "xmqn3", "xmqn4", "xmqn5"], True)]
+NMOS_GROUPS = [(["xmn0", "xmn1", "xmn2", "xmn3", "xmn4"], True), (["xmfc", "xmf"], False),
+               (["xmnc", "xmnr"], True), (["xmoa", "xmob"], True)]
+PMOS_GROUPS = [(["xmp0", "xmpr", "xmpf", "xmpf2", "xmpc", "xmrs1", "xmrs2"], True),
+               (["xmp0c", "xmprc", "xmpfc"], False),
+               (["xmqn0", "xmqn1", "xmqn2", "xmqn3", "xmqn4", "xmqn5"], True), (["xmla", "xmlb"], True)]
 
 # Channel between the NMOS and PMOS bands, one metal 2 track a net, the nets
 # of the NMOS band alone lowest. vcasn dips by tens of mV when a register
 # turns on, so it runs on the top track between qg (which follows it) and the
 # PMOS ring, with a vss track between qg and the other bias lines. Coupling
 # from vcasn to vref and vbp moved the gain figure by up to 0.05 %.
-TRACKS = ["iref", "df", "vbr", "vcasp", "qref", "vref", "vbp", "p0", "pr", "pf1", "pf", "vss", "qg", "vcasn"]
-PORTS = ["iref", "vbp", "vcasp", "vcasn", "vref", "vbr"]
+TRACKS = ["iref", "df", "ot", "vbr", "vcasp", "vcasn_ref", "oa", "vref", "vbp", "p0", "pr", "pf1", "pf", "pq",
+          "vss", "qg", "vcasn"]
+PORTS = ["iref", "vbp", "vcasp", "vcasn", "vref", "vbr", "vcasn_ref"]
 TRACK_PITCH = 1.0
 
 # Ring bars are 0.41 um wide. Devices keep INSET from a ring's outer edge,
@@ -253,11 +263,6 @@ def draw(shift=0.0):
     p_top = max(ring[3] for ring in p_rings)
     rect("nwell", MARGIN + shift - 0.18, p_right + 0.18, p_y0 - 0.18, p_top + 0.18)
 
-    # qg's bias resistor on an island, whose ring and well are qref, 1.27 um
-    # from the vdd well
-    group, _ = lay.row(["xmqs"], False, p_right + 2.0, p_row, "p")
-    devices.update(group)
-    island = group["xmqs"]["ring"]
     vdd_y = p_top + 0.6
 
     # resistors under the mirror row
@@ -282,7 +287,7 @@ def draw(shift=0.0):
         rect("met3", x, x + w + 0.4, mim_y0, mim_y0 + l + 0.4)
         plates[name] = (x, x + w + 0.4)
         x += w + 0.4 + MIM_GAP
-    width = max(x - MIM_GAP, res_x1, island[1]) + MARGIN
+    width = max(x - MIM_GAP, res_x1, p_right) + MARGIN
 
     # rails
     rect("met1", 0, width, 0, 0.48)
@@ -337,10 +342,6 @@ def draw(shift=0.0):
             elif net in lay.track:
                 lay.column(device, key, net, None)
         lay.gate(device, gate)
-
-    # the island's ring and well take qref from the resistor's source
-    device = devices["xmqs"]
-    lay.li_tie(device["source"][0], device["columns"][0], island[2] + BAR - 0.01)
 
     # MIM plates: top plates down to their tracks, bottom plates to a rail or track
     for name, (w, l, nets) in MIMS.items():

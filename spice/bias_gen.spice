@@ -1,6 +1,6 @@
 * bias_gen: cascode bias lines from the 1 uA bench reference
 
-.subckt bias_gen iref vbp vcasp vcasn vref vbr vdd vss
+.subckt bias_gen iref vbp vcasp vcasn vref vbr vcasn_ref vdd vss
 
 * reference diode, the bench sources iref into it
 * Each mirror carries 164 kohm in its source. The channel noise of xmn0 and
@@ -51,17 +51,16 @@ xcref1 vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcref2 vref vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * vcasn: a weak NMOS diode at 2 uA, fed by a quasi-floating-gate PMOS source
-* A register that turns on shares its cascode gates' charge (about 37 fC) with
-* this line. A fixed 2 uA source recharged it slowly, and any capacitance on
-* the line stretched the recovery into the coarse sample. The source's gate
-* (qg) is held to vcasn by xcqg, so on a dip the source pulls up like a diode
-* of gm/ID near 16, and 200 fF more on the line moves the gain by less than
-* 0.02 % per iteration. The replica xmqr sets the quiescent current.
-xmn4 qref iref s4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* twice xrn2 at twice xmn2's length, so xmn4 sinks half of xmn2's current (0.3 uA)
-xrn4 s4 vss vss sky130_fd_pr__res_high_po w=0.35 l=480
-* one unit of the source, diode connected
-xmqr qref qref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* whose gate a slow OTA holds to a replica of the diode
+* A register that turns on takes about 37 fC from this line for its cascode
+* gates and dumps it to vss when it turns off, so every turn-on a transfer
+* loads the line with about 0.1 uA. With the source's current fixed by a
+* replica, that load came out of the diode and moved vcasn with what the
+* registers did, and a held register read back another current. The source's
+* gate (qg) is held to vcasn by xcqg, so on a dip the source pulls up like a
+* diode of gm/ID near 16, and the OTA sets qg's dc level so that the diode
+* stays at the replica's current density whatever the load.
+xmnc vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=6 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * six units for 2 uA at 0.083 uA/um, gm/ID near 16, 60 fF of gate
 xmqn0 vcasn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmqn1 vcasn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -69,13 +68,24 @@ xmqn2 vcasn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 xmqn3 vcasn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmqn4 vcasn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmqn5 vcasn qg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Long PMOS in triode as qg's bias resistor, about 1 Mohm (0.6 to 2.5 over the
-* corners), in its own well at qref. With xcqg it passes the dips of tens of ns
-* to qg and brings qg back to qref within a few us of power-up. A device that
-* stayed off while qg was low left qg 87 mV low after the supply ramp, and
-* vcasn at 1.25 V for milliseconds.
-xmqs qg vss qref qref sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 * 0.8 pF against 60 fF of gate, so qg follows vcasn to about 93 %
 xcqg qg vcasn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xmnc vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* replica of the diode at a quarter of its W/L and current, brought out as a
+* pin for the loop bench
+xmnr vcasn_ref vcasn_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* half the master's W/L for 0.5 uA, two in series as L ends at 20 um
+xmrs1 pq vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xmrs2 vcasn_ref vbp pq vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=15 ad=0.35 as=0.35 pd=2.98 ps=2.98
+
+* OTA on qg, 0.3 uA tail
+* Its gm and the 0.8 pF of xcqg set the loop near 1.4 MHz with about 83 deg of
+* margin; vcasn's own pole lies well above.
+* twice xrn2 at twice xmn2's length, so xmn4 sinks half of xmn2's current (0.3 uA)
+xmn4 ot iref s4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrn4 s4 vss vss sky130_fd_pr__res_high_po w=0.35 l=480
+xmoa oa vcasn ot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmob qg vcasn_ref ot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmla oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlb qg oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_gen

@@ -2,8 +2,8 @@ bias: bias line levels and saturation margins at the operating point
 * reg1 samples code 255 from the input cell in its coarse phase, so X1 is at
 * its highest and the register's PMOS source and cascode have their least room.
 * margin = |Vds| - |Vdsat| of each device, from the BSIM4 operating point.
-* In each stacked pair (xmpf over xmpf2) the upper device runs in triode by
-* design, so only the lower one is judged as a current source.
+* In each stacked pair (xmpf over xmpf2, xmrs1 over xmrs2) the upper device
+* runs in triode by design, so only the lower one is judged as a current source.
 
 .csparam vsup = {vdd}
 
@@ -46,7 +46,7 @@ set nlvt_vds = .msky130_fd_pr__nfet_01v8_lvt[vds]
 set nlvt_sat = .msky130_fd_pr__nfet_01v8_lvt[vdsat]
 set plvt_vds = .msky130_fd_pr__pfet_01v8_lvt[vds]
 set plvt_sat = .msky130_fd_pr__pfet_01v8_lvt[vdsat]
-foreach device xmn0 xmn1 xmn2 xmn3 xmn4 xmnc xmfc
+foreach device xmn0 xmn1 xmn2 xmn3 xmn4 xmnc xmnr xmfc xmoa xmob
   let x = abs(@m.xbias.$device$nfet_vds) - abs(@m.xbias.$device$nfet_sat)
   echo "margin_$device$unit = $&x"
   let least = min(least, x)
@@ -56,7 +56,7 @@ foreach device xmf
   echo "margin_$device$unit = $&x"
   let least = min(least, x)
 end
-foreach device xmp0 xmp0c xmpc xmpr xmprc xmpf2 xmpfc xmqr xmqn0
+foreach device xmp0 xmp0c xmpc xmpr xmprc xmpf2 xmpfc xmrs2 xmqn0 xmla xmlb
   let x = abs(@m.xbias.$device$plvt_vds) - abs(@m.xbias.$device$plvt_sat)
   echo "margin_$device$unit = $&x"
   let least = min(least, x)
