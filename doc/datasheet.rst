@@ -114,13 +114,15 @@ bias reference                    1 uA, from a 10 Mohm, 0.5 pF source
 code current                      0 to 1.7 uA, from a 10 Mohm, 0.5 pF source
 transfer clock                    2.5 MHz (16 cycles of the 40 MHz phase clock)
 VOUT load                         0.2 pF
-power-up to first transfer        10 us with the reference on
+power-up to first transfer        25 us after a 1 us ramp, reference on
 ================================  =====================================
 
-The bias lines need a few us after the supply ramps up: vbp settles with a
-time constant near 2 us, and the gate of the vcasn source comes back to its
-replica within about 8 us at slow_cold. The pattern bench ramps the supply
-from 0 V in 1 us and starts its program 25 us later.
+The bias lines need tens of us after the supply ramps up. 10 us after a
+1 us ramp vbp is still 68 to 185 mV and vcasn 40 to 150 mV from their
+levels, and vcasn comes within 1 mV of its level 18 to 26 us after the ramp
+(review runs with the registers idle, the bias generator as a schematic and
+the core extracted). The pattern bench ramps the supply from 0 V in 1 us and
+starts its program 25 us later, and that wait is the one the benches show.
 
 Timing of a transfer
 --------------------
@@ -153,7 +155,7 @@ figure over the corners (typical, slow_cold, fast_hot, sf_cold and fs_cold
 unless the row names fewer) and codes. Figures marked extracted come from
 the whole bank with every block (core, input cell, readout and bias
 generator) as drawn and extracted (capacitances, no resistances). The run
-is ``bash .ci/run`` on a clean clone of 28e33e1 (2026-12-21), whose sign-off leaves
+is ``bash .ci/run`` on a clean clone of c43a7f1 (2026-12-21), whose sign-off leaves
 spec/table.md and spec/values.csv in build/signoff/NAME for each
 configuration.
 
@@ -170,120 +172,120 @@ configuration.
 
    * - pattern_typical (pattern.error_pct)
      - at most 3.5 % FS
-     - 0.66 % FS
+     - 0.71 % FS
      - typical
      - extracted bank
      - CI, pattern
 
    * - pattern (pattern.error_pct)
      - at most 3.5 % FS
-     - 1.01 % FS
+     - 0.87 % FS
      - sf_cold
      - extracted bank
      - CI, pattern
 
    * - gain_error (gain.error_pct)
      - at most 0.3 %
-     - 0.198 %
-     - fast_hot
+     - 0.164 %
+     - fs_cold
      - extracted bank
      - CI, gain
 
    * - gain_error_stretch
      - at most 0.1 % (stretch)
-     - 0.198 %, missed
-     - fast_hot
+     - 0.164 %, missed
+     - fs_cold
      - extracted bank
      - CI, gain
 
    * - core gain_error (core configuration)
      - at most 0.3 %
-     - 0.196 %
-     - fast_hot
+     - 0.159 %
+     - fs_cold
      - extracted core, rest schematic
      - CI, core.toml gain
 
    * - input cell pattern (input_cell configuration)
      - at most 3.5 % FS
-     - 0.61 % FS
+     - 0.56 % FS
      - sf_cold
      - extracted input cell, rest schematic
      - CI, input_cell.toml pattern
 
    * - readout pattern (readout configuration)
      - at most 3.5 % FS
-     - 0.61 % FS
+     - 0.56 % FS
      - sf_cold
      - extracted readout, rest schematic
      - CI, readout.toml pattern
 
    * - bias generator gain_error (bias_gen configuration)
      - at most 0.3 %
-     - 0.085 %
-     - fast_hot
+     - 0.136 %
+     - sf_cold
      - extracted bias generator, rest schematic
      - CI, bias_gen.toml gain
 
    * - offset (copy.offset_pct)
      - within 0.25 % FS, 17 codes
-     - -0.156 % FS
-     - fast_hot, code 255
+     - 0.140 % FS
+     - fs_cold, code 192
      - extracted bank
      - CI, copy
 
    * - six_iterations (copy.frame_shift_pct)
      - within 3.5 % FS, 17 codes
-     - -1.06 % FS
-     - fast_hot, code 255
+     - 0.87 % FS
+     - fs_cold, code 208
      - extracted bank
      - CI, copy
 
    * - fixed_pattern (fpn.copy_error_pct)
      - sigma at most 0.15 % FS
-     - 0.105 % FS
+     - 0.069 % FS
      - slow_cold, code 255
      - extracted bank, 20 samples
      - CI, fpn
 
    * - random_noise (noise.copy_noise_pct)
      - at most 0.15 % FS rms
-     - 0.142 % FS rms (estimate)
+     - 0.141 % FS rms (estimate)
      - fast_hot
      - extracted bank
      - CI, noise
 
    * - hold_drift (hold.drift_pct)
      - within 1 % FS in 50 us at 70 C
-     - -0.58 % FS
+     - -0.66 % FS
      - fast_hot
      - extracted bank
      - CI, hold
 
    * - power (power.copy_uw)
      - at most 45 uW
-     - 41.0 uW
+     - 41.4 uW
      - typical
      - extracted bank
      - CI, power
 
    * - power_stretch
      - at most 25 uW (stretch)
-     - 41.0 uW, missed
+     - 41.4 uW, missed
      - typical
      - extracted bank
      - CI, power
 
    * - loop_stability (loop.phase_margin_deg)
      - at least 45 deg
-     - 88.9 deg
+     - 82.2 deg
      - fs_cold
      - extracted bank
      - CI, loop
 
    * - model_agreement (model.gain_diff_pct)
      - within 0.1 %
-     - 0.038 %
-     - slow_cold
+     - 0.034 %
+     - fs_cold
      - model against extracted bank
      - CI, model
 
@@ -335,7 +337,7 @@ block        area              extracted wiring
 core         7031 um2          844 fF
 input_cell   3249 um2          247 fF
 readout      1048 um2          100 fF
-bias_gen     20162 um2         1007 fF
+bias_gen     20810 um2         1077 fF
 ===========  ================  =================
 
 Plots
@@ -392,8 +394,13 @@ Notes
 - The logic rows come from Icarus (logic bench, reset test) and from the
   routed sequencer with ctrl_phase inside (OpenROAD, sky130_fd_sc_hd, slow
   and fast Liberty with a 5 % derate).
-- Two stretch rows are missed: gain error 0.198 % against 0.1 %, and power
-  41.0 uW against 25 uW. They gate nothing.
+- The hold row is judged over two holds of 50 us at 70 C: one with the rest
+  of the bank idle, and one while the other three registers copy in turn,
+  whose worst is -0.47 % FS (fast_hot).
+- The loop-stability row includes the loop that holds vcasn to its replica
+  (82.2 to 83.0 deg); the sampling loops read 88.9 to 90.0 deg.
+- Two stretch rows are missed: gain error 0.164 % against 0.1 %, and power
+  41.4 uW against 25 uW. They gate nothing.
 - The per-iteration gain depends on the program. The gain row uses two
   register pairs interleaved, each register held with its bias off between
   its transfers; the model bench's single pair runs the sequencer's

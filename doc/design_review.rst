@@ -597,3 +597,62 @@ gm/ID 14 to 17), two registers turning on at once and registers turning off,
 stability (one first-order node), noise on vcasn (83 to 95 uV rms, against
 146 to 160 uV for the old line), and the replica's mismatch against the six
 units (sigma of vcasn near 15 mV, common to every register).
+
+Review of the vcasn regulator
+-----------------------------
+
+A register held for 50 us while the other three copied in turn drifted
+-1.29 % FS at fast_hot (70 C), because each register turn-on loads vcasn
+with its cascode gates' charge. The vcasn source is now held to a replica
+of the vcasn diode by an OTA (H1). That change went to a reviewer who had no
+part in it and saw only the specification and the changed plan. The
+reviewer broke the OTA loop at its input with an L-C break on the extracted
+bias generator and core and read 82.1 to 84.1 deg of phase margin at 13
+points (every process corner, 1.62 and 1.98 V, 0 and 70 C, no registers on
+and all four on), in line with the loop bench. Start-up was clean after
+ramps of 10 ns, 1 us and 200 us. vcasn's mismatch sigma over 40 seeds is
+6.3 mV, against 17.5 mV with the replica PMOS of the old source. Noise,
+power, hold and offsets at three codes agreed with the bank's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - Held while the others copied in turn, a register drifted -1.29 % FS
+       (fast_hot, 70 C): every turn-on's cascode charge loaded vcasn by about
+       0.1 uA. An OTA now holds the vcasn source to a replica diode.
+     - high
+     - The busy hold reads -0.47 % FS at fast_hot and -0.46 at slow_cold.
+     - ``hold`` (``hold_drift``, both holds).
+   * - H2
+     - The planted fault vcasn_replica_sink no longer applied, and the same
+       sizing on the OTA's tail moved vcasn by 0.6 mV only, so no circuit
+       fault moved the model.
+     - high
+     - Replaced by vcasn_replica_source, the replica's feed typed at half
+       its length: vcasn 1.02 V in place of 0.85 V, gain error 0.566 % at
+       fast_hot.
+     - ``faults`` in ``bank.toml``.
+   * - H3
+     - After a 1 us supply ramp vcasn now follows vbp through the replica:
+       within 1 mV after 18 to 26 us (26.3 us at ss, 70 C, 1.5 mV low at the
+       pattern bench's first transfer), and 40 to 150 mV low 10 us after the
+       ramp. The datasheet's 8 us for the old gate is gone.
+     - medium
+     - The datasheet gives the pattern bench's 25 us after a 1 us ramp as
+       the wait that is shown; no shorter wait was simulated.
+     - ``pattern`` at every corner.
+   * - H4
+     - The schematic put the loop "near 1.4 MHz", which is the bench's
+       closed-loop natural frequency; unity gain is at 0.35 to 0.49 MHz. The
+       tail xmn4 runs 0.02 V short of saturation (0.278 uA at fs_cold).
+     - low
+     - Comment corrected. The tail is kept: dc loop gain stays 36 to 48 dB
+       and the systematic offset 1 to 2.7 mV.
+     - ``loop`` (``loop_stability``).

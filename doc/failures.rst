@@ -739,7 +739,10 @@ level at the first read (signoff sim, extracted bank): none -1.29, vbp
 3. An OTA on the source's gate, comparing vcasn with a replica of its diode,
    in place of the replica and the 1 Mohm bias resistor that set the gate's
    dc level. The source then supplies the load and the diode stays at the
-   replica's current density. The busy hold reads -0.65 % FS at fast_hot and
-   -0.49 at slow_cold (idle holds -0.58 and -0.47), with the core unchanged.
+   replica's current density. With the core unchanged and the bias generator
+   as a schematic, the busy hold read -0.65 % FS at fast_hot and -0.49 at
+   slow_cold.
 
-The third is the mend.
+The third is the mend. With the bias generator drawn and extracted, the busy
+hold reads -0.47 % FS at fast_hot and -0.46 at slow_cold, and the idle
+holds at most -0.66 and -0.49 (CI run of c43a7f1).

@@ -79,8 +79,9 @@ xmrs1 pq vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=15 ad=0.35 as=0.35 pd=2
 xmrs2 vcasn_ref vbp pq vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=15 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
 * OTA on qg, 0.3 uA tail
-* Its gm and the 0.8 pF of xcqg set the loop near 1.4 MHz with about 83 deg of
-* margin; vcasn's own pole lies well above.
+* Its gm and the 0.8 pF of xcqg put the loop's unity gain near 0.4 MHz, with
+* about 82 deg of margin. The tail runs just below saturation, which costs
+* only dc gain (36 dB or more).
 * twice xrn2 at twice xmn2's length, so xmn4 sinks half of xmn2's current (0.3 uA)
 xmn4 ot iref s4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xrn4 s4 vss vss sky130_fd_pr__res_high_po w=0.35 l=480

@@ -4,7 +4,7 @@ basalt-copy is the analog register bank of one processing element in a
 processor-per-pixel vision array, on SKY130 (sky130A, 1.8 V devices). It holds
 four signed currents in S2I switched-current registers and copies them over a
 shared current bus, one transfer per 400 ns period of a 2.5 MHz clock, with a
-copy gain error of at most 0.198 % per iteration at every corner, with every
+copy gain error of at most 0.164 % per iteration at every corner, with every
 block of the bank drawn and extracted.
 
 ## Trying it
@@ -17,17 +17,17 @@ back, in codes of full scale:
 
 ```
 register  code written  input cell read  register read back
-reg0               255            255.0               255.8
-reg1                 0              2.7                 3.6
-reg2                85             86.5                88.1
-reg3               170            170.7               171.7
+reg0               255            255.0               256.3
+reg1                 0              2.7                 3.4
+reg2                85             86.5                88.3
+reg3               170            170.7               171.6
 ```
 
 The input cell's code current goes through the readout straight ("input
 cell read") and through the register after one or two transfers ("register
 read back"); the pattern row judges their difference against full scale
-(0.66 % FS here). The table above is from the pattern bench at typical in
-the CI run of 28e33e1, with every block extracted. The tools it needs are
+(0.71 % FS here). The table above is from the pattern bench at typical in
+the CI run of c43a7f1, with every block extracted. The tools it needs are
 listed under "Running it".
 
 ## Block diagram
@@ -64,7 +64,7 @@ timing keeps turn-on transients out of the coarse sample.
 | core | spice/core.spice, layout/core_layout.py | four registers and the bus; drawn by a gdstk script, cleared in Magic and netgen and extracted (C only) |
 | input_cell | spice/input_cell.spice | common-gate NMOS input that holds icode between about 0.1 and 0.15 V, a standing current of about 0.6 uA through the diode that a matched sink takes off the output again, cascoded 1:1 PMOS mirror, output dumped to vss between loads; drawn |
 | readout | spice/readout.spice | cascoded NMOS diode with a 3 uA PMOS bias, NMOS to PMOS cascode mirror into 140 kohm of res_high_po; drawn |
-| bias_gen | spice/bias_gen.spice | cascode bias lines from the 1 uA bench reference through degenerated mirrors, 6.6 pF on vbp, 4 pF on vref, whose replica runs at four times J_f, and a 2 uA diode for vcasn fed by a quasi-floating-gate PMOS source that pulls the line back up after each register turn-on; drawn |
+| bias_gen | spice/bias_gen.spice | cascode bias lines from the 1 uA bench reference through degenerated mirrors, 6.6 pF on vbp, 4 pF on vref, whose replica runs at four times J_f, and a 2 uA diode for vcasn fed by a quasi-floating-gate PMOS source that pulls the line back up after each register turn-on, its gate set by a slow OTA against a replica of the diode so that vcasn stays at the replica's level whatever the registers draw; drawn |
 | bank | spice/bank.spice | the whole bank |
 | ctrl_phase | rtl/ctrl_phase.sv | one instruction (LOAD, COPY, READ) into the phase lines of a transfer |
 | selftest_seq | rtl/selftest_seq.sv | self-test sequencer: LOAD X, frame B, R iterations, frame A, through ctrl_phase |
@@ -189,9 +189,10 @@ and the enable logic sits at the far right, away from the read bus.
 
 The bias generator (layout/bias_gen.py) is mostly capacitor: about 11 pF of
 MIM stands in one row over the devices. Below it are the PMOS band (the
-masters, their cascodes, and the six units of the vcasn source with their
-replica in the middle) and the NMOS band (the mirror row from the reference
-diode with its resistors, and the vref replica and vcasn diode). vcasn runs
+masters with the vcasn replica's feed beside them, their cascodes, the six
+units of the vcasn source and the OTA's load pair) and the NMOS band (the
+mirror row from the reference diode with its resistors, the vref replica,
+the vcasn diode beside its replica, and the OTA's input pair). vcasn runs
 on the top track of the channel beside qg, with a vss track between them
 and the other bias lines, because coupling from vcasn to vref and vbp moved
 the gain by up to 0.05 %.
@@ -211,19 +212,19 @@ runs every bench with all four blocks extracted.
 
 | block | script | area | extracted wiring | row on the extracted block (worst) |
 |---|---|---|---|---|
-| core | layout/core_layout.py | 7031 um2 (221.6 by 31.7 um) | 844 fF | gain 0.196 % per iteration, fast_hot |
-| input_cell | layout/input_cell.py | 3249 um2 | 247 fF | pattern 0.61 % FS, sf_cold |
-| readout | layout/readout.py | 1048 um2 | 100 fF | pattern 0.61 % FS, sf_cold |
-| bias_gen | layout/bias_gen.py | 20162 um2, about 6150 of it MIM | 1007 fF | gain 0.085 % per iteration, fast_hot |
+| core | layout/core_layout.py | 7031 um2 (221.6 by 31.7 um) | 844 fF | gain 0.159 % per iteration, fs_cold |
+| input_cell | layout/input_cell.py | 3249 um2 | 247 fF | pattern 0.56 % FS, sf_cold |
+| readout | layout/readout.py | 1048 um2 | 100 fF | pattern 0.56 % FS, sf_cold |
+| bias_gen | layout/bias_gen.py | 20810 um2, about 6150 of it MIM | 1077 fF | gain 0.136 % per iteration, sf_cold |
 
 Areas (BLOCK.area_um2) and wiring capacitance (BLOCK.wiring_fF) are as
-signoff prints them in the CI run of 28e33e1. The bias generator's MIMs sit
+signoff prints them in the CI run of c43a7f1. The bias generator's MIMs sit
 in one row; a second row would make the block about half as wide.
 
 ## Results
 
 The figures below come from `signoff run signoff/bank.toml` in the CI run of
-28e33e1 (`bash .ci/run` on a clean clone, 2026-12-21), with every block of
+c43a7f1 (`bash .ci/run` on a clean clone, 2026-12-21), with every block of
 the bank (core, input cell, readout and bias generator) drawn and extracted
 with capacitances (no resistances), so signoff labels every analog row
 plainly "met" rather than "met on the schematic". Each row is judged at the
@@ -233,55 +234,70 @@ figure is untrimmed.
 
 | row | figure | limit | worst | where | source | status |
 |---|---|---|---|---|---|---|
-| pattern_typical | pattern.error_pct | at most 3.5 % FS | 0.66 | typical | extracted bank | met |
-| pattern | pattern.error_pct | at most 3.5 % FS | 1.01 | sf_cold | extracted bank | met |
-| gain_error | gain.error_pct | at most 0.3 % | 0.198 | fast_hot | extracted bank | met |
-| gain_error_stretch | gain.error_pct | at most 0.1 % (stretch) | 0.198 | fast_hot | extracted bank | missed, gates nothing |
-| offset | copy.offset_pct, 17 codes | within 0.25 % FS | -0.156 | fast_hot, code 255 | extracted bank | met |
-| six_iterations | copy.frame_shift_pct, 17 codes | within 3.5 % FS | -1.06 | fast_hot, code 255 | extracted bank | met |
-| fixed_pattern | fpn.copy_error_pct, sigma of 20 samples | at most 0.15 % FS | 0.105 | slow_cold, code 255 | extracted bank | met |
-| random_noise | noise.copy_noise_pct (estimate) | at most 0.15 % FS rms | 0.142 | fast_hot | extracted bank | met |
-| hold_drift | hold.drift_pct, 50 us at 70 C | within 1 % FS | -0.58 | fast_hot | extracted bank | met |
-| power | power.copy_uw | at most 45 uW | 41.0 | typical | extracted bank | met |
-| power_stretch | power.copy_uw | at most 25 uW (stretch) | 41.0 | typical | extracted bank | missed, gates nothing |
-| loop_stability | loop.phase_margin_deg | at least 45 deg | 88.9 | fs_cold | extracted bank | met |
-| model_agreement | model.gain_diff_pct | within 0.1 % | 0.038 | slow_cold | model against extracted bank | met |
+| pattern_typical | pattern.error_pct | at most 3.5 % FS | 0.71 | typical | extracted bank | met |
+| pattern | pattern.error_pct | at most 3.5 % FS | 0.87 | sf_cold | extracted bank | met |
+| gain_error | gain.error_pct | at most 0.3 % | 0.164 | fs_cold | extracted bank | met |
+| gain_error_stretch | gain.error_pct | at most 0.1 % (stretch) | 0.164 | fs_cold | extracted bank | missed, gates nothing |
+| offset | copy.offset_pct, 17 codes | within 0.25 % FS | 0.140 | fs_cold, code 192 | extracted bank | met |
+| six_iterations | copy.frame_shift_pct, 17 codes | within 3.5 % FS | 0.87 | fs_cold, code 208 | extracted bank | met |
+| fixed_pattern | fpn.copy_error_pct, sigma of 20 samples | at most 0.15 % FS | 0.069 | slow_cold, code 255 | extracted bank | met |
+| random_noise | noise.copy_noise_pct (estimate) | at most 0.15 % FS rms | 0.141 | fast_hot | extracted bank | met |
+| hold_drift | hold.drift_pct, 50 us at 70 C | within 1 % FS | -0.66 | fast_hot | extracted bank | met |
+| power | power.copy_uw | at most 45 uW | 41.4 | typical | extracted bank | met |
+| power_stretch | power.copy_uw | at most 25 uW (stretch) | 41.4 | typical | extracted bank | missed, gates nothing |
+| loop_stability | loop.phase_margin_deg | at least 45 deg | 82.2 | fs_cold | extracted bank | met |
+| model_agreement | model.gain_diff_pct | within 0.1 % | 0.034 | fs_cold | model against extracted bank | met |
 | logic_bench | logic.failures | 0 | 0 | | RTL on the model, Icarus | met |
 | logic_reset | reset.unknown_outputs | 0 | 0 | | RTL, Icarus | met |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 5.653 | slow | routed sequencer, OpenROAD | met |
 | flow_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.139 | fast | routed sequencer, OpenROAD | met |
 | flow_violations | flow.violations | 0 | 0 | | routed sequencer | met |
 
-Gain error per corner (% per iteration): 0.111, 0.073, 0.198, 0.053 and
-0.013 at typical, slow_cold, fast_hot, sf_cold and fs_cold. The fixed-pattern
-sigma rose from 0.061 % FS (the run of f2eb685, with the old vcasn line and
-the three blocks as schematics) to 0.105; the likeliest new part is the
-mismatch of the vcasn source's replica against its six units, which a
-review's Monte Carlo put at about 15 mV sigma of vcasn, but the rise was not
-split by contributor.
+Gain error per corner (% per iteration): 0.029, 0.061, 0.037, 0.087 and
+0.164 at typical, slow_cold, fast_hot, sf_cold and fs_cold. The fixed-pattern
+sigma is 0.069 % FS, against 0.105 in the run of 28e33e1, whose vcasn source
+took its dc current from a replica PMOS. A review's 40-seed run puts the
+mismatch sigma of vcasn at 6.3 mV now, against 17.5 mV then; the change of
+the fixed-pattern sigma was not split by contributor.
+
+The hold bench holds twice. First reg0 (code 0) and reg2 (code 255) hold
+for 50 us with the rest of the bank idle: -0.62 and -0.66 % FS at fast_hot,
+-0.45 and -0.49 at slow_cold. Then reg0 holds code 255 for 50 us while the
+other three registers copy in turn, so that each turns its bias on and off
+every third transfer: -0.47 at fast_hot and -0.46 at slow_cold (70 C). The
+vcasn source is held to a replica of the vcasn diode by an OTA, because the
+charge that every register turn-on takes from vcasn is a load that grows
+with the registers' activity (doc/failures.rst, "A held register read back
+another current after the others had copied"). The loop bench judges that
+OTA loop's phase margin with the sampling loops: 82.2 to 83.0 deg over the
+corners, against 88.9 to 90.0 for the sampling loops.
 
 `signoff run signoff/bank.toml` ends SIGNOFF PASS, and so do core.toml,
 input_cell.toml, readout.toml and bias_gen.toml, each with zero DRC errors
 in Magic and KLayout, an LVS match and its row met at every corner on the
 extracted block (table under "Layout"). The four planted faults are caught:
 vbp_decoupling (the vbp MIMs typed 4 by 4 um) by random_noise,
-vcasn_replica_sink (the vcasn source's replica sink sized as xmn2, which
-moves the model's gain) by gain_error, both in the schematic and the
-layout's size table and rebuilt by `make layout`, and iteration_count
-(R + 1 iterations) by logic_bench; dummy_phase, in the core's layout, is
-caught by LVS in `signoff run signoff/core.toml`.
+vcasn_replica_source (the two PMOS that feed the vcasn replica typed at half
+their length, which moves the model's gain) by gain_error, both in the
+schematic and the layout's size table and rebuilt by `make layout`, and
+iteration_count (R + 1 iterations) by logic_bench; dummy_phase, in the
+core's layout, is caught by LVS in `signoff run signoff/core.toml`.
 
-The cost of drawing the bias generator, from bias_gen.toml with the core as
-a schematic (gain error in % per iteration at typical, slow_cold, fast_hot,
-sf_cold and fs_cold): 0.003, 0.013, 0.085, 0.000 and 0.018 drawn (CI run of
-28e33e1) against 0.003, 0.009, 0.051, 0.029 and 0.025 with the same
-configuration run with `--schematic` during design, so the drawing moves the
-gain by at most 0.033 %.
+bias_gen.toml, with the core as a schematic, reads a gain error of 0.091,
+0.107, 0.096, 0.136 and 0.131 % per iteration at typical, slow_cold,
+fast_hot, sf_cold and fs_cold with the bias generator drawn (CI run of
+c43a7f1). The cost of the drawing itself was measured with the vcasn source
+of 28e33e1, whose gate took its dc level from a replica PMOS: there the same
+configuration run with `--schematic` moved the gain by at most 0.033 %. That
+comparison was not repeated with the OTA.
 
-vcasn takes 200 fF more of MIM at the bank's top level with the gain error
-moving by +0.012, +0.018, +0.008, +0.005 and -0.006 % per iteration at the
-five corners (`make vcasn`, run once during design, extracted core, other
-blocks as schematics), against up to +0.43 % with the old line.
+With the vcasn source of 28e33e1, 200 fF more of MIM on vcasn at the bank's
+top level moved the gain error by +0.012, +0.018, +0.008, +0.005 and
+-0.006 % per iteration at the five corners (`make vcasn`, run once during
+design, extracted core, other blocks as schematics), against up to +0.43 %
+with the bare line before it. The OTA leaves the fast path of that source
+(its gate coupled to vcasn by 0.8 pF) as it was; `make vcasn` was not rerun
+with it.
 
 The model bench prints, per corner, the values put into the model (taken
 from its transistor runs) beside what the error separation fits from the
@@ -290,15 +306,15 @@ R = 2 and 4. Offsets are means over the codes, in % FS per iteration:
 
 | corner | gain_diff_pct | transistors' G | model G_1 in | model G in / fitted | offset E0_1 in | offset E0 in / fitted | FPN in / fitted | noise in / fitted |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.021 | 0.99962 | 1.00006 | 0.99974 / 0.99983 | 0.009 | 0.040 / 0.043 | 0.053 / 0.052 | 0.126 / 0.126 |
-| slow_cold | 0.038 | 0.99979 | 1.00072 | 1.00004 / 1.00016 | -0.004 | 0.050 / 0.053 | 0.053 / 0.052 | 0.113 / 0.113 |
-| fast_hot | 0.024 | 0.99866 | 0.99858 | 0.99875 / 0.99891 | 0.029 | 0.041 / 0.043 | 0.058 / 0.057 | 0.142 / 0.141 |
-| sf_cold | 0.035 | 0.99922 | 1.00045 | 0.99947 / 0.99957 | -0.011 | 0.042 / 0.045 | 0.048 / 0.047 | 0.124 / 0.123 |
-| fs_cold | 0.033 | 1.00067 | 1.00153 | 1.00091 / 1.00100 | -0.016 | 0.038 / 0.040 | 0.048 / 0.047 | 0.119 / 0.119 |
+| typical | 0.022 | 0.99926 | 1.00082 | 0.99938 / 0.99948 | 0.082 | 0.046 / 0.048 | 0.052 / 0.051 | 0.126 / 0.125 |
+| slow_cold | 0.033 | 1.00007 | 1.00165 | 1.00029 / 1.00041 | 0.043 | 0.046 / 0.048 | 0.047 / 0.045 | 0.114 / 0.113 |
+| fast_hot | 0.014 | 0.99850 | 0.99979 | 0.99855 / 0.99864 | 0.132 | 0.042 / 0.048 | 0.057 / 0.055 | 0.141 / 0.140 |
+| sf_cold | 0.032 | 0.99905 | 1.00118 | 0.99927 / 0.99936 | 0.052 | 0.047 / 0.049 | 0.047 / 0.046 | 0.124 / 0.123 |
+| fs_cold | 0.034 | 1.00034 | 1.00224 | 1.00060 / 1.00068 | 0.073 | 0.041 / 0.043 | 0.050 / 0.049 | 0.119 / 0.118 |
 
 The model's steady gain comes from iterations 2 to 6 of the pairs at R = 1
 and 6, the transistors' from iterations 3 and 4 of the pairs at R = 2 and 4
-in another run; the difference left (0.021 to 0.038 %) was not split
+in another run; the difference left (0.014 to 0.034 %) was not split
 further. The model's mismatch sigma is an estimate from four samples at
 code 128.
 
@@ -307,11 +323,11 @@ estimate):
 
 | corner | copy_noise_pct | loop term | kT/C term | bias term | tau_f |
 |---|---|---|---|---|---|
-| typical | 0.126 | 0.087 | 0.017 | 0.012 | 129 ns |
-| slow_cold | 0.113 | 0.078 | 0.016 | 0.010 | 136 ns |
-| fast_hot | 0.142 | 0.097 | 0.019 | 0.013 | 122 ns |
+| typical | 0.126 | 0.087 | 0.017 | 0.011 | 129 ns |
+| slow_cold | 0.114 | 0.078 | 0.016 | 0.010 | 136 ns |
+| fast_hot | 0.141 | 0.097 | 0.019 | 0.013 | 122 ns |
 | sf_cold | 0.124 | 0.085 | 0.017 | 0.011 | 122 ns |
-| fs_cold | 0.119 | 0.082 | 0.016 | 0.012 | 132 ns |
+| fs_cold | 0.119 | 0.082 | 0.016 | 0.011 | 132 ns |
 
 Noise is an estimate: ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise bench adds, in power, the .noise of the
@@ -319,7 +335,7 @@ fine loop at one fixed phase (weighted by 1 - cos(2 pi f T) so that what is
 slower than a transfer cancels between write and read), kT/C on the fine
 loop, and the change of vbp over one transfer. A post script
 (basalt/noise_rank.py) ranks the devices of the loop term: at fast_hot the
-largest are the two registers' coarse memory transistors (0.042 % each per
+largest are the two registers' coarse memory transistors (0.041 % each per
 transfer) and their degeneration resistors (0.038 %).
 
 The bench that makes each figure is under benches/, one deck a row, and the
@@ -393,7 +409,7 @@ clean-clone run before this text, of 0060a05, took 19.3 minutes and
 
 signoff/pending is empty: every row of the specification is met with every
 block drawn and extracted, and every part is built. Two stretch rows are
-missed (gain error 0.198 % against 0.1 %, power 41.0 uW against 25 uW); they
+missed (gain error 0.164 % against 0.1 %, power 41.4 uW against 25 uW); they
 gate nothing.
 
 Some findings are recorded and not mended, because every binding row is met
@@ -403,15 +419,17 @@ with them:
   0.12 V on the bus switches and 0.13 V on sc and rd, short of the plan's
   0.15 V (design review, L4 and D4).
 - xmn2 in the bias generator runs in triode at the cold and low-supply
-  corners (doc/corners.rst); the other crossed corners were not rerun
-  with the new vcasn source.
+  corners (doc/corners.rst); the crossed corners were not rerun with the
+  vcasn source's OTA.
 - The fine phase leaves about a tenth of the coarse error, because tau_f
   (122 to 136 ns) is set by the noise row, and the coarse dummy (5/8 of its
   switch) cancels part of what is left (design review, C5, D2 and D3).
-- The vcasn source's gate is held by charge: a supply step moves vcasn for
-  the few us that its 1 Mohm bias resistor takes, and after power-up the
-  bank needs about 10 us before its first transfer. No bench steps the
-  supply (design review, V2).
+- The vcasn source's gate is set by the OTA, whose loop has its natural
+  frequency near 1.4 MHz (loop bench). How vcasn follows a supply step was
+  not simulated, and no bench steps the supply (design review, V2). After
+  a 1 us supply ramp vcasn is 40 to 150 mV low at 10 us and within 1 mV
+  after 18 to 26 us (design review, H3); the pattern bench starts its first
+  transfer 25 us after the ramp.
 - With 200 fF more on vcasn the gain moves by 0.018 % at slow_cold, against
   the 0.02 % asked, and the bench scatters by about 0.005 %.
 - model_agreement checks the steady gain; the model's first iteration is
