@@ -408,8 +408,10 @@ time it would take more than 120 minutes.
 
 ## Open items
 
-signoff/pending is empty: every row of the specification is met with every
-block drawn and extracted, and every part is built. Two stretch rows are
+Every row of the specification is met with every block drawn and
+extracted, and every part of it is built. signoff/pending holds one row of
+the project's own: the bank drawn as one macro with its LEF, whose lock
+(signoff/element.limits.toml) is copied in, is not built yet. Two stretch rows are
 missed (gain error 0.164 % against 0.1 %, power 41.4 uW against 25 uW); they
 gate nothing.
 
