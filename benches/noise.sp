@@ -11,6 +11,9 @@ noise: random copy noise per iteration, an estimate from .noise and kT/C
 *   bias  gm_p times the change of vbp over one transfer, from the .noise
 *         spectrum of vbp weighted by 2 (1 - cos(2 pi f T)); vbp is in the
 *         loop term too, so this counts it twice
+*   coarse  the .noise of reg1's coarse gate in its coarse phase (sc and sr
+*         on), from 100 kHz up, times gm_c at X; the fine phase takes out all
+*         but exp(-T_f / tau_f) of it, with T_f = 262.5 ns
 * One iteration is two transfers, so copy_noise_pct = sqrt(2) times the sum.
 * The phase pins are held by DC sources, because a small-signal analysis
 * needs one fixed phase, which the clocked logic cannot hold.
@@ -23,9 +26,12 @@ vdd vdd 0 {vdd}
 icode icode 0 0
 
 * held gates of the source and of reg1's coarse transistor
+* reg1's coarse gate is held through a noiseless resistor, which is opened for
+* the coarse phase
 vhold_c0 xcore.xreg0.gc 0 0
 vhold_f0 xcore.xreg0.gf 0 0
-vhold_c1 xcore.xreg1.gc 0 0
+vhold_c1 hold_c1 0 0
+rhold_c1 hold_c1 xcore.xreg1.gc 1m noisy=0
 
 * simulation temperature, read in the control block
 btemp celsius 0 v = temper
@@ -128,11 +134,41 @@ let mid = (density[1,n-1] + density[0,n-2]) / 2
 let var_vbp = mean(df * mid) * (n - 1)
 let sigma_bias = $gm_p * sqrt(var_vbp)
 
-let per_transfer = sqrt($sigma_loop^2 + $sigma_ktc^2 + sigma_bias^2)
+set sigma_bias = $&sigma_bias
+
+* coarse-sample term: reg1 in its coarse phase, reg0 still the source
+alter rhold_c1 = 1e15
+alter @itest_b[acmag] = 0
+alter vsf1 dc = 0
+alter vsc1 dc = $&vsup
+alter vsr1 dc = $&vsup
+op
+let tmp = v(xcore.xreg1.gc)
+set gc_base = $&tmp
+alter itest_x dc = 1n
+op
+let tmp = 1n / (v(xcore.xreg1.gc) - $gc_base)
+set gm_c = $&tmp
+alter itest_x dc = 0
+noise v(xcore.xreg1.gc) itest_x dec 20 100k 100g
+setplot previous
+let n = length(frequency)
+let density = onoise_spectrum^2
+let df = frequency[1,n-1] - frequency[0,n-2]
+let mid = (density[1,n-1] + density[0,n-2]) / 2
+let tmp = sqrt(mean(df * mid) * (n - 1))
+set vn_coarse = $&tmp
+let tmp = $gm_c * $vn_coarse * exp(-262.5n / $tau_f)
+set sigma_coarse = $&tmp
+
+let per_transfer = sqrt($sigma_loop^2 + $sigma_ktc^2 + $sigma_bias^2 + $sigma_coarse^2)
 let copy_noise_pct = sqrt(2) * per_transfer / 1.7u * 100
 let loop_pct = $sigma_loop / 1.7u * 100
 let ktc_pct = $sigma_ktc / 1.7u * 100
-let bias_pct = sigma_bias / 1.7u * 100
+let bias_pct = $sigma_bias / 1.7u * 100
+let coarse_pct = $sigma_coarse / 1.7u * 100
+let gm_c_us = $gm_c * 1e6
+let vn_coarse_uv = $vn_coarse * 1e6
 let gm_f_us = $gm_f * 1e6
 let gm_p_us = $gm_p * 1e6
 let tau_f_ns = $tau_f * 1e9
@@ -141,6 +177,9 @@ echo "copy_noise_pct = $&copy_noise_pct"
 echo "loop_term_pct = $&loop_pct"
 echo "ktc_term_pct = $&ktc_pct"
 echo "bias_term_pct = $&bias_pct"
+echo "coarse_term_pct = $&coarse_pct"
+echo "gm_c_us = $&gm_c_us"
+echo "vn_coarse_uv = $&vn_coarse_uv"
 echo "gm_f_us = $&gm_f_us"
 echo "gm_p_us = $&gm_p_us"
 echo "tau_f_ns = $&tau_f_ns"
