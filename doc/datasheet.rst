@@ -155,9 +155,12 @@ figure over the corners (typical, slow_cold, fast_hot, sf_cold and fs_cold
 unless the row names fewer) and codes. Figures marked extracted come from
 the whole bank with every block (core, input cell, readout and bias
 generator) as drawn and extracted (capacitances, no resistances). The run
-is ``bash .ci/run`` on a clean clone of c43a7f1 (2026-12-21), whose sign-off leaves
+is ``make signoff`` in the work tree of 304607f (2026-12-21), which leaves
 spec/table.md and spec/values.csv in build/signoff/NAME for each
-configuration.
+configuration. Its figures equal those of the CI run of c43a7f1 (``bash
+.ci/run`` on a clean clone), whose circuits are the same, except
+random_noise, whose estimate now counts the coarse sample, and
+model_agreement.
 
 .. list-table::
    :header-rows: 1
@@ -249,10 +252,10 @@ configuration.
 
    * - random_noise (noise.copy_noise_pct)
      - at most 0.15 % FS rms
-     - 0.141 % FS rms (estimate)
+     - 0.168 % FS rms (estimate), missed, pending
      - fast_hot
      - extracted bank
-     - CI, noise
+     - sign-off, noise
 
    * - hold_drift (hold.drift_pct)
      - within 1 % FS in 50 us at 70 C
@@ -284,10 +287,10 @@ configuration.
 
    * - model_agreement (model.gain_diff_pct)
      - within 0.1 %
-     - 0.034 %
+     - 0.035 %
      - fs_cold
      - model against extracted bank
-     - CI, model
+     - sign-off, model
 
    * - logic_bench (logic.failures)
      - 0
@@ -383,7 +386,9 @@ Notes
 
 - Every figure is untrimmed; the bank has no trim.
 - Random copy noise is an estimate from .noise and kT/C: ngspice has no
-  periodic noise analysis, and its devices are silent in transient.
+  periodic noise analysis, and its devices are silent in transient. It
+  counts the noise that a coarse sample leaves after the fine phase, which
+  puts it over the limit at fast_hot, typical and fs_cold.
 - The model's figures (model_agreement and the fitted gain, offset, fixed
   pattern and noise beside it) come from the real-number model, whose
   parameters the model bench takes from transistor runs of the extracted

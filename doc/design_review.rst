@@ -656,3 +656,22 @@ power, hold and offsets at three codes agreed with the bank's benches.
      - Comment corrected. The tail is kept: dc loop gain stays 36 to 48 dB
        and the systematic offset 1 to 2.7 mV.
      - ``loop`` (``loop_stability``).
+
+Findings after landing
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 26 16
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - The noise estimate left out the coarse sample's noise, of which the
+       fine phase leaves about 0.12: 0.168 % FS rms at fast_hot.
+     - high
+     - Counted in the bench. Three mends failed, so the row is pending.
+     - ``noise`` (``random_noise``).

@@ -746,3 +746,62 @@ level at the first read (signoff sim, extracted bank): none -1.29, vbp
 The third is the mend. With the bias generator drawn and extracted, the busy
 hold reads -0.47 % FS at fast_hot and -0.46 at slow_cold, and the idle
 holds at most -0.66 and -0.49 (CI run of c43a7f1).
+
+The noise that a coarse sample leaves behind
+--------------------------------------------
+
+The noise bench held the destination's coarse gate with a noiseless source
+and added only the fine loop's terms, so the noise sampled onto the coarse
+gate when sc opens was never counted. The fine step takes out all but
+exp(-262.5 ns / tau_f) of it, about 0.12, because tau_f is kept long for the
+fine loop's own noise. The bench now opens the coarse gate for a coarse phase
+(sc and sr on, reg0 the source) and adds its .noise from 100 kHz up, times
+gm_c at X and that factor, as a fourth term. On the extracted bank (signoff
+sim, 304607f) the estimate is 0.168 % FS rms per iteration at fast_hot,
+0.155 at typical, 0.150 at fs_cold, 0.146 at sf_cold and 0.143 at slow_cold.
+At fast_hot the coarse gate carries 523 uV rms, gm_c is 18.1 uS and the term
+is 0.065 % FS per transfer. Of that gate noise, the two coarse transistors
+give 16 and 13 % of the power, their resistors 11 and 10 %, the sc switch
+8 %, the NMOS cascodes 12 % together and the PMOS sources and cascodes 18 %.
+
+The fine term goes about as S / (4 tau_f) and the coarse one as
+S / (4 tau_c) exp(-2 T_f / tau_f), with S the current noise density at X, so
+tau_f (122 ns at fast_hot) is already near its best. Without the coarse term
+the estimate at fast_hot would be 0.141, so the coarse term has to lose about
+two thirds of its power, or S has to fall. Three changes were tried, the
+first two with the core as a schematic (signoff sim at fast_hot, where the
+unchanged schematic core reads 0.176):
+
+1. More capacitance on gc. An 82 fF MIM (6.4 by 6.4 um) read 0.165, 160 fF
+   (9 by 9 um) 0.158, and 82 fF with the fine-gate capacitor at 6.8/6.8 for
+   a longer tau_f 0.167. The other three terms alone come to 0.151 in the
+   schematic, and a larger gc also slows the coarse sample (attempt 3).
+2. More degeneration, for less S. Mc over 51 kohm read 0.147, but at fs_cold
+   a full-scale coarse write drove X to 1.29 V and left the load switch
+   -0.48 V of overdrive (loop bench). Over 38 kohm X rose to 0.76 V, Mc's
+   drain sat at 0.19 V over 0.14 V on the resistor, 54 mV across Mc, and the
+   load switch had -0.05 V. A 12/1 cascode gave Mc back 0.10 V at
+   fs_cold and left the cascode itself 49 mV at fast_hot, where X falls to
+   0.38 V at Mc's lowest current.
+3. Mc over 38 kohm with the 82 fF MIM, drawn and extracted (clean in DRC and
+   LVS, the passive band 3 um longer). The noise row was met: 0.144 at
+   fast_hot, 0.130 at typical, 0.125 at fs_cold. The gain row was not:
+   0.24 % at typical, 0.53 at slow_cold, 0.39 at fs_cold and 0.23 at
+   fast_hot, all with the gain below 1 (signoff sim of the gain bench; the
+   core's own configuration read 0.23 to 0.54). Each change alone costs about 0.25 % at
+   slow_cold (38 kohm with 40 fF 0.244, 26 kohm with 82 fF 0.262). The coarse
+   dummy at 0.63, 0.70 and 0.77 um moved it by 0.03 % at most. vcasn held
+   ideal at its level read 0.73, and at 1.0 V 0.42. Turning sc on one
+   half period earlier (87.5 ns of coarse phase) read 0.41 at slow_cold and
+   0.12 at fast_hot. So the coarse sample no longer settles where Mc runs at
+   its lowest current and G_c is smallest (design review, R7), and the fine
+   step takes out only nine tenths of what is left.
+
+None was kept, and the random_noise row stays pending at 0.168 % FS. Within
+one transfer the coarse sample's noise, its settling and the fine step's
+suppression trade against one another, and at 1.62 V the NMOS switches and
+the cascode leave X a window of about 0.38 V (fast_hot, lowest current) to
+0.72 V (fs_cold, full scale) that has no room for more degeneration. A mend
+needs a wider window, for example with transmission-gate switches on gc and
+the bus, so that Mc can carry more degeneration and the coarse sample keep
+its speed.

@@ -223,14 +223,15 @@ in one row; a second row would make the block about half as wide.
 
 ## Results
 
-The figures below come from `signoff run signoff/bank.toml` in the CI run of
-c43a7f1 (`bash .ci/run` on a clean clone, 2026-12-21), with every block of
+The figures below come from `signoff run signoff/bank.toml` in the sign-off
+run of 304607f (`make signoff` in the work tree, 2026-12-21), with every block of
 the bank (core, input cell, readout and bias generator) drawn and extracted
 with capacitances (no resistances), so signoff labels every analog row
 plainly "met" rather than "met on the schematic". Each row is judged at the
 five locked corners (typical, slow_cold, fast_hot, sf_cold, fs_cold) unless
 it names fewer, and the worst value over corners and codes is shown. Every
-figure is untrimmed.
+figure is untrimmed. Every figure but random_noise and model_agreement is
+the same as in the CI run of c43a7f1, whose circuits are the same.
 
 | row | figure | limit | worst | where | source | status |
 |---|---|---|---|---|---|---|
@@ -241,12 +242,12 @@ figure is untrimmed.
 | offset | copy.offset_pct, 17 codes | within 0.25 % FS | 0.140 | fs_cold, code 192 | extracted bank | met |
 | six_iterations | copy.frame_shift_pct, 17 codes | within 3.5 % FS | 0.87 | fs_cold, code 208 | extracted bank | met |
 | fixed_pattern | fpn.copy_error_pct, sigma of 20 samples | at most 0.15 % FS | 0.069 | slow_cold, code 255 | extracted bank | met |
-| random_noise | noise.copy_noise_pct (estimate) | at most 0.15 % FS rms | 0.141 | fast_hot | extracted bank | met |
+| random_noise | noise.copy_noise_pct (estimate) | at most 0.15 % FS rms | 0.168 | fast_hot | extracted bank | missed, pending |
 | hold_drift | hold.drift_pct, 50 us at 70 C | within 1 % FS | -0.66 | fast_hot | extracted bank | met |
 | power | power.copy_uw | at most 45 uW | 41.4 | typical | extracted bank | met |
 | power_stretch | power.copy_uw | at most 25 uW (stretch) | 41.4 | typical | extracted bank | missed, gates nothing |
 | loop_stability | loop.phase_margin_deg | at least 45 deg | 82.2 | fs_cold | extracted bank | met |
-| model_agreement | model.gain_diff_pct | within 0.1 % | 0.034 | fs_cold | model against extracted bank | met |
+| model_agreement | model.gain_diff_pct | within 0.1 % | 0.035 | fs_cold | model against extracted bank | met |
 | logic_bench | logic.failures | 0 | 0 | | RTL on the model, Icarus | met |
 | logic_reset | reset.unknown_outputs | 0 | 0 | | RTL, Icarus | met |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 ns | 5.653 | slow | routed sequencer, OpenROAD | met |
@@ -272,16 +273,19 @@ another current after the others had copied"). The loop bench judges that
 OTA loop's phase margin with the sampling loops: 82.2 to 83.0 deg over the
 corners, against 88.9 to 90.0 for the sampling loops.
 
-`signoff run signoff/bank.toml` ends SIGNOFF PASS, and so do core.toml,
-input_cell.toml, readout.toml and bias_gen.toml, each with zero DRC errors
+`signoff run signoff/bank.toml` ends SIGNOFF OPEN, because random_noise
+misses and stands in signoff/pending. core.toml, input_cell.toml,
+readout.toml and bias_gen.toml end SIGNOFF PASS, each with zero DRC errors
 in Magic and KLayout, an LVS match and its row met at every corner on the
-extracted block (table under "Layout"). The four planted faults are caught:
-vbp_decoupling (the vbp MIMs typed 4 by 4 um) by random_noise,
-vcasn_replica_source (the two PMOS that feed the vcasn replica typed at half
-their length, which moves the model's gain) by gain_error, both in the
-schematic and the layout's size table and rebuilt by `make layout`, and
-iteration_count (R + 1 iterations) by logic_bench; dummy_phase, in the
-core's layout, is caught by LVS in `signoff run signoff/core.toml`.
+extracted block (table under "Layout"). The planted fault vbp_decoupling
+(the vbp MIMs typed 4 by 4 um) moves random_noise, which now fails without
+it too, so it catches nothing and is listed in signoff/pending as a miss.
+The other three are caught: vcasn_replica_source (the two PMOS that feed
+the vcasn replica typed at half their length, which moves the model's gain)
+by gain_error, iteration_count (R + 1 iterations) by logic_bench, and
+dummy_phase, in the core's layout, by LVS in `signoff run
+signoff/core.toml`. vbp_decoupling and vcasn_replica_source patch both the
+schematic and the layout's size table, and `make layout` rebuilds them.
 
 bias_gen.toml, with the core as a schematic, reads a gain error of 0.091,
 0.107, 0.096, 0.136 and 0.131 % per iteration at typical, slow_cold,
@@ -306,34 +310,38 @@ R = 2 and 4. Offsets are means over the codes, in % FS per iteration:
 
 | corner | gain_diff_pct | transistors' G | model G_1 in | model G in / fitted | offset E0_1 in | offset E0 in / fitted | FPN in / fitted | noise in / fitted |
 |---|---|---|---|---|---|---|---|---|
-| typical | 0.022 | 0.99926 | 1.00082 | 0.99938 / 0.99948 | 0.082 | 0.046 / 0.048 | 0.052 / 0.051 | 0.126 / 0.125 |
-| slow_cold | 0.033 | 1.00007 | 1.00165 | 1.00029 / 1.00041 | 0.043 | 0.046 / 0.048 | 0.047 / 0.045 | 0.114 / 0.113 |
-| fast_hot | 0.014 | 0.99850 | 0.99979 | 0.99855 / 0.99864 | 0.132 | 0.042 / 0.048 | 0.057 / 0.055 | 0.141 / 0.140 |
-| sf_cold | 0.032 | 0.99905 | 1.00118 | 0.99927 / 0.99936 | 0.052 | 0.047 / 0.049 | 0.047 / 0.046 | 0.124 / 0.123 |
-| fs_cold | 0.034 | 1.00034 | 1.00224 | 1.00060 / 1.00068 | 0.073 | 0.041 / 0.043 | 0.050 / 0.049 | 0.119 / 0.118 |
+| typical | 0.022 | 0.99926 | 1.00082 | 0.99938 / 0.99949 | 0.082 | 0.046 / 0.048 | 0.052 / 0.051 | 0.155 / 0.154 |
+| slow_cold | 0.033 | 1.00007 | 1.00165 | 1.00029 / 1.00041 | 0.043 | 0.046 / 0.048 | 0.047 / 0.045 | 0.143 / 0.143 |
+| fast_hot | 0.014 | 0.99850 | 0.99979 | 0.99855 / 0.99864 | 0.132 | 0.042 / 0.048 | 0.057 / 0.055 | 0.168 / 0.167 |
+| sf_cold | 0.032 | 0.99905 | 1.00118 | 0.99927 / 0.99937 | 0.052 | 0.047 / 0.049 | 0.047 / 0.046 | 0.146 / 0.146 |
+| fs_cold | 0.035 | 1.00034 | 1.00224 | 1.00060 / 1.00068 | 0.073 | 0.041 / 0.043 | 0.050 / 0.049 | 0.150 / 0.150 |
 
 The model's steady gain comes from iterations 2 to 6 of the pairs at R = 1
 and 6, the transistors' from iterations 3 and 4 of the pairs at R = 2 and 4
-in another run; the difference left (0.014 to 0.034 %) was not split
+in another run; the difference left (0.014 to 0.035 %) was not split
 further. The model's mismatch sigma is an estimate from four samples at
 code 128.
 
-Random copy noise per corner, from the same run (% FS rms per iteration,
-estimate):
+Random copy noise per corner, from the same run (copy_noise_pct in % FS rms
+per iteration, the terms in % FS rms per transfer, estimate):
 
-| corner | copy_noise_pct | loop term | kT/C term | bias term | tau_f |
-|---|---|---|---|---|---|
-| typical | 0.126 | 0.087 | 0.017 | 0.011 | 129 ns |
-| slow_cold | 0.114 | 0.078 | 0.016 | 0.010 | 136 ns |
-| fast_hot | 0.141 | 0.097 | 0.019 | 0.013 | 122 ns |
-| sf_cold | 0.124 | 0.085 | 0.017 | 0.011 | 122 ns |
-| fs_cold | 0.119 | 0.082 | 0.016 | 0.011 | 132 ns |
+| corner | copy_noise_pct | loop term | kT/C term | bias term | coarse term | tau_f |
+|---|---|---|---|---|---|---|
+| typical | 0.155 | 0.087 | 0.017 | 0.011 | 0.063 | 129 ns |
+| slow_cold | 0.143 | 0.078 | 0.016 | 0.010 | 0.062 | 136 ns |
+| fast_hot | 0.168 | 0.097 | 0.019 | 0.013 | 0.065 | 122 ns |
+| sf_cold | 0.146 | 0.085 | 0.017 | 0.011 | 0.055 | 122 ns |
+| fs_cold | 0.150 | 0.082 | 0.016 | 0.011 | 0.065 | 132 ns |
 
 Noise is an estimate: ngspice has no periodic noise analysis and its devices
 are silent in transient, so the noise bench adds, in power, the .noise of the
 fine loop at one fixed phase (weighted by 1 - cos(2 pi f T) so that what is
 slower than a transfer cancels between write and read), kT/C on the fine
-loop, and the change of vbp over one transfer. A post script
+loop, the change of vbp over one transfer, and the noise that a coarse
+sample leaves on the coarse gate (its .noise in the coarse phase from
+100 kHz up, times gm_c at X and exp(-262.5 ns / tau_f), the part that the
+fine phase does not take out). The last term misses the limit at fast_hot,
+typical and fs_cold (Open items). A post script
 (basalt/noise_rank.py) ranks the devices of the loop term: at fast_hot the
 largest are the two registers' coarse memory transistors (0.041 % each per
 transfer) and their degeneration resistors (0.038 %).
@@ -408,15 +416,29 @@ time it would take more than 120 minutes.
 
 ## Open items
 
-Every row of the specification is met with every block drawn and
-extracted, and every part of it is built. signoff/pending holds one row of
-the project's own: the bank drawn as one macro with its LEF, whose lock
-(signoff/element.limits.toml) is copied in, is not built yet. Two stretch rows are
-missed (gain error 0.164 % against 0.1 %, power 41.4 uW against 25 uW); they
-gate nothing.
+Every part of the specification is built, and every row but random_noise
+is met with every block drawn and extracted. signoff/pending holds three
+rows:
 
-Some findings are recorded and not mended, because every binding row is met
-with them:
+- random_noise: with the noise that a coarse sample leaves counted, the
+  estimate is 0.168 % FS rms at fast_hot, 0.155 at typical and 0.150 at
+  fs_cold, against 0.15. Three recorded attempts (doc/failures.rst, "The
+  noise that a coarse sample leaves behind") failed: more capacitance on the
+  coarse gate stays above the limit, and more degeneration of Mc either
+  leaves the gate window at 1.62 V or, drawn with an 82 fF coarse MIM, meets
+  the row at 0.144 but puts the gain error at 0.53 % at slow_cold, because
+  the coarse sample then settles too slowly at Mc's lowest current. The row
+  stays pending with its best figure, 0.168.
+- vbp_decoupling: the planted fault moves random_noise, which fails without
+  it, so it can catch nothing until that row is met.
+- The bank drawn as one macro with its LEF, whose lock
+  (signoff/element.limits.toml) is copied in, is not built yet.
+
+Two stretch rows are missed (gain error 0.164 % against 0.1 %, power
+41.4 uW against 25 uW); they gate nothing.
+
+Some findings are recorded and not mended, because the binding rows they
+touch are met with them:
 
 - At fs_cold the loop bench reads 0.10 V of overdrive on the load switch,
   0.12 V on the bus switches and 0.13 V on sc and rd, short of the plan's
