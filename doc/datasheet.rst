@@ -51,11 +51,12 @@ Analog bank (``spice/bank.spice``, subcircuit ``bank``):
      - 1.62 to 1.98 V
    * - iref
      - current in
-     - bias reference, 1 uA sourced into the pin
+     - bias reference, 1 uA into the pin from an ideal source in parallel
+       with 10 Mohm and 0.5 pF to vss
    * - icode
      - current in
-     - code current, 0 to 1.7 uA (full scale, FS) sourced into the pin during
-       LOAD
+     - code current, 0 to 1.7 uA (full scale, FS) drawn out of the pin during
+       LOAD, by an ideal sink in parallel with 10 Mohm and 0.5 pF to vss
    * - vout
      - voltage out
      - readout into res_high_po (about 140 kohm), 0.2 pF frame sampler load
@@ -107,22 +108,29 @@ Self-test sequencer (``rtl/selftest_seq.sv``, drives ``ctrl_phase``):
 Operating conditions
 --------------------
 
-================================  =====================================
+================================  ==============================================================
 supply                            1.62 to 1.98 V
 temperature                       0 to 70 C
-bias reference                    1 uA, from a 10 Mohm, 0.5 pF source
-code current                      0 to 1.7 uA, from a 10 Mohm, 0.5 pF source
+bias reference                    1 uA into iref, ideal, with 10 Mohm and 0.5 pF to vss
+code current                      0 to 1.7 uA drawn out of icode, ideal, with 10 Mohm and 0.5 pF to vss
 transfer clock                    2.5 MHz (16 cycles of the 40 MHz phase clock)
 VOUT load                         0.2 pF
 power-up to first transfer        25 us after a 1 us ramp, reference on
-================================  =====================================
+================================  ==============================================================
 
-The bias lines need tens of us after the supply ramps up. 10 us after a
-1 us ramp vbp is still 68 to 185 mV and vcasn 40 to 150 mV from their
-levels, and vcasn comes within 1 mV of its level 18 to 26 us after the ramp
-(review runs with the registers idle, the bias generator as a schematic and
-the core extracted). The pattern bench ramps the supply from 0 V in 1 us and
-starts its program 25 us later, and that wait is the one the benches show.
+Every bench drives iref and icode this way. The 10 Mohm takes part of the
+reference, so a little less than 1 uA reaches iref, and the bias currents
+and the power scale with the current that reaches the pin. The input cell
+is a common-gate NMOS, so the code current must be drawn out of icode.
+
+The bias lines need tens of us after the supply ramps up, and a first
+transfer 10 us after the ramp fails, with copies off by several % FS. 10 us
+after a 1 us ramp vbp is still 68 to 185 mV and vcasn 40 to 150 mV from
+their levels, and vcasn comes within 1 mV of its level 18 to 26 us after the
+ramp (review runs with the registers idle, the bias generator as a schematic
+and the core extracted). The pattern bench ramps the supply from 0 V in 1 us
+and starts its program 25 us later, and that wait, after that ramp, is the
+one the benches show.
 
 Timing of a transfer
 --------------------

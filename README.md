@@ -353,7 +353,8 @@ with 0.3 ns edges; every other transient deck replays the phase lines that
 the same logic produces, recorded by `make rtl` into build/phases
 (tests/test_replay.py compares a recording with the live logic, edge by
 edge). Both reach the bank's own switch drivers through bridges with 0.3 ns
-edges, and the code and reference currents come through 10 Mohm and 0.5 pF.
+edges. The reference (1 uA into iref) and the code current (drawn out of
+icode) are ideal sources with 10 Mohm and 0.5 pF from the pin to vss.
 The noise and loop decks are small-signal analyses at one fixed phase, which
 the clocked logic cannot hold, so they set the phase pins with DC sources.
 The copy, fpn, gain and model decks run at reltol 1e-5, because the storage
