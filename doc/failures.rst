@@ -780,22 +780,22 @@ unchanged schematic core reads 0.176):
    a full-scale coarse write drove X to 1.29 V and left the load switch
    -0.48 V of overdrive (loop bench). Over 38 kohm X rose to 0.76 V, Mc's
    drain sat at 0.19 V over 0.14 V on the resistor, 54 mV across Mc, and the
-   load switch had -0.05 V. A 12/1 cascode gave Mc back 0.10 V at
-   fs_cold and left the cascode itself 49 mV at fast_hot, where X falls to
-   0.38 V at Mc's lowest current.
+   load switch had -0.05 V. A 12/1 cascode gave Mc back 0.10 V at fs_cold
+   and left the cascode itself 49 mV at fast_hot, where X falls to 0.38 V
+   at Mc's lowest current.
 3. Mc over 38 kohm with the 82 fF MIM, drawn and extracted (clean in DRC and
    LVS, the passive band 3 um longer). The noise row was met: 0.144 at
    fast_hot, 0.130 at typical, 0.125 at fs_cold. The gain row was not:
    0.24 % at typical, 0.53 at slow_cold, 0.39 at fs_cold and 0.23 at
    fast_hot, all with the gain below 1 (signoff sim of the gain bench; the
-   core's own configuration read 0.23 to 0.54). Each change alone costs about 0.25 % at
-   slow_cold (38 kohm with 40 fF 0.244, 26 kohm with 82 fF 0.262). The coarse
-   dummy at 0.63, 0.70 and 0.77 um moved it by 0.03 % at most. vcasn held
-   ideal at its level read 0.73, and at 1.0 V 0.42. Turning sc on one
-   half period earlier (87.5 ns of coarse phase) read 0.41 at slow_cold and
-   0.12 at fast_hot. So the coarse sample no longer settles where Mc runs at
-   its lowest current and G_c is smallest (design review, R7), and the fine
-   step takes out only nine tenths of what is left.
+   core's own configuration read 0.23 to 0.54). Each change alone costs
+   about 0.25 % at slow_cold (38 kohm with 40 fF 0.244, 26 kohm with 82 fF
+   0.262). The coarse dummy at 0.63, 0.70 and 0.77 um moved it by 0.03 % at
+   most. vcasn held ideal at its level read 0.73, and at 1.0 V 0.42. Turning
+   sc on one half period earlier (87.5 ns of coarse phase) read 0.41 at
+   slow_cold and 0.12 at fast_hot. So the coarse sample no longer settles
+   where Mc runs at its lowest current and G_c is smallest (design review,
+   R7), and the fine step takes out only nine tenths of what is left.
 
 None was kept, and the random_noise row stays pending at 0.168 % FS. Within
 one transfer the coarse sample's noise, its settling and the fine step's
