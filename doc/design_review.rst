@@ -671,7 +671,8 @@ Findings after landing
      - covered by
    * - N1
      - The noise estimate left out the coarse sample's noise, of which the
-       fine phase leaves about 0.12: 0.168 % FS rms at fast_hot.
+       fine phase leaves about 0.12: 0.168 % FS rms at fast_hot, extracted
+       bank.
      - high
      - Counted in the bench. Three mends failed, so the row is pending.
      - ``noise`` (``random_noise``).

@@ -403,17 +403,15 @@ and prints each log when all have ended.
 
 ## CI time
 
-The whole CI run (`bash .ci/run` on a clean clone of c43a7f1, 8 cores, an
-empty HOME) took 37.2 minutes, 2231 s of it from `make all` to the end of
-sign-off, and 246 CPU-minutes in all (the run's user time). The bank's rows
-took 1945 s and its faults 230 s. The copy bench (85 runs), the mismatch run and the hold bench
-are most of the time; the hold bench's program now runs two holds, 266
-transfers in all, and its two runs took about 7.5 minutes each. The same
-machine ran the copy bench at typical in 791 CPU-seconds for 422da0f and in
-856 for c43a7f1, so most of the rise over the 136 CPU-minutes of the CI run
-of 28e33e1 is the machine's speed on the day, not the change. CI is over the
-30 minutes it aims at. A run with `taskset -c 0,1` was not made; from the CPU
-time it would take more than 120 minutes.
+The whole CI run (`bash .ci/run` on a clean clone of f039b79, 8 cores, an
+empty HOME) took 37.7 minutes, 2256 s of it from `make all` to the end of
+sign-off, and 250 CPU-minutes in all (the run's user time); its faults took
+206 s. The CI run of c43a7f1 took 37.2 minutes and 246 CPU-minutes, and the
+noise bench's coarse phase adds only seconds. The copy bench (85 runs), the
+mismatch run and the hold bench, whose program runs two holds of 266
+transfers in all (about 7.5 minutes a run), are most of the time. CI is
+over the 30 minutes it aims at. A run with `taskset -c 0,1` was not made;
+from the CPU time it would take more than 120 minutes.
 
 ## Open items
 
@@ -458,7 +456,7 @@ touch are met with them:
   transfer 25 us after the ramp.
 - With 200 fF more on vcasn the gain moves by 0.018 % at slow_cold, against
   the 0.02 % asked, and the bench scatters by about 0.005 %.
-- CI took 37.2 minutes on 8 cores, over the 30 it aims at, and from its
+- CI took 37.7 minutes on 8 cores, over the 30 it aims at, and from its
   CPU time a two-core machine would need more than 120 minutes (CI time).
 - model_agreement checks the steady gain; the model's first iteration is
   checked by the logic bench only (design review, M1a).
