@@ -414,7 +414,12 @@ Notes
   (82.2 to 83.0 deg); the sampling loops read 88.9 to 90.0 deg.
 - Two stretch rows are missed: gain error 0.164 % against 0.1 %, and power
   41.4 uW against 25 uW. They gate nothing.
-- The per-iteration gain depends on the program. The gain row uses two
-  register pairs interleaved, each register held with its bias off between
-  its transfers; the model bench's single pair runs the sequencer's
-  program, with both registers on from the load to frame A.
+- The per-iteration gain depends on the program. The gain row's program
+  copies each register pair back and forth in consecutive transfers (0 to
+  1, 1 to 0, then 2 to 3, 3 to 2), so a register stays on between the two
+  transfers of an iteration and holds with its bias off while the other
+  pair copies. The model bench's single pair runs the sequencer's program,
+  with both registers on from the load to frame A. At fs_cold a program
+  that leaves a register off for exactly one transfer between its
+  transfers (COPY 0 to 1, 2 to 3, 1 to 0, 3 to 2) fails: near full scale
+  the copied current grows with every iteration.

@@ -676,3 +676,10 @@ Findings after landing
      - high
      - Counted in the bench. Three mends failed, so the row is pending.
      - ``noise`` (``random_noise``).
+   * - N2
+     - The gain figure was claimed for any program; at fs_cold, extracted
+       bank, registers off one transfer between transfers run away near
+       full scale.
+     - medium
+     - Documents name the gain program and this failure.
+     - Not covered; no bench.

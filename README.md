@@ -3,9 +3,10 @@
 basalt-copy is the analog register bank of one processing element in a
 processor-per-pixel vision array, on SKY130 (sky130A, 1.8 V devices). It holds
 four signed currents in S2I switched-current registers and copies them over a
-shared current bus, one transfer per 400 ns period of a 2.5 MHz clock, with a
-copy gain error of at most 0.164 % per iteration at every corner, with every
-block of the bank drawn and extracted.
+shared current bus, one transfer per 400 ns period of a 2.5 MHz clock. With
+the gain bench's program, in which each register pair copies back and forth
+in consecutive transfers, the copy gain error is at most 0.164 % per
+iteration at every corner, with every block of the bank drawn and extracted.
 
 ## Trying it
 
@@ -456,6 +457,10 @@ touch are met with them:
   transfer 25 us after the ramp.
 - With 200 fF more on vcasn the gain moves by 0.018 % at slow_cold, against
   the 0.02 % asked, and the bench scatters by about 0.005 %.
+- At fs_cold a program that leaves a register off for exactly one transfer
+  between its transfers (COPY 0 to 1, 2 to 3, 1 to 0, 3 to 2) fails: near
+  full scale the copied current grows with every iteration. The gain bench
+  does not run that program, and no row covers it.
 - CI took 37.7 minutes on 8 cores, over the 30 it aims at, and from its
   CPU time a two-core machine would need more than 120 minutes (CI time).
 - model_agreement checks the steady gain; the model's first iteration is
