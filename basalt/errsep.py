@@ -29,6 +29,7 @@ from pathlib import Path
 import numpy as np
 
 MAX_REPEATS = 6
+LOCAL_WINDOW = 5
 GAIN_RANGE = (0.5, 1.5)
 GAIN_GRID = 1001
 
@@ -66,6 +67,8 @@ class Separation:
     offset_worst_pct: float
     fpn_sigma_pct: dict
     fpn_worst_pct: float
+    fpn_local_pct: dict
+    fpn_local_worst_pct: float
     noise_pct: dict
     noise_mean_pct: float
     readout_fpn: dict
@@ -320,6 +323,16 @@ def _fixed_variance(difference):
     return spatial - temporal / pairs
 
 
+def _local_variance(difference):
+    """Variance about the local mean in every 5 x 5 window of the Q-averaged frame,
+    averaged over the windows, less the temporal part that survives the average."""
+    pairs = difference.shape[0]
+    windows = np.lib.stride_tricks.sliding_window_view(difference.mean(axis=0),
+                                                       (LOCAL_WINDOW, LOCAL_WINDOW))
+    spatial = np.var(windows, axis=(-2, -1), ddof=1).mean()
+    return spatial - _temporal_variance(difference) / pairs
+
+
 def _temporal_variance(difference):
     """Per-element variance over the Q pairs, averaged over the array."""
     flat = difference.reshape(difference.shape[0], -1)
@@ -351,6 +364,11 @@ def separate(frames, r_high=None):
       of the Q-averaged D is taken less the per-element variance over Q divided
       by Q, which is the temporal part of equation (13) fed back as the paper
       suggests.
+    - The local FPN follows equations (17) to (19): the same difference of
+      variances, each taken about the mean of every 5 x 5 window and averaged
+      over the windows, so a smooth pattern across the array drops out. We
+      divide by 24 and not by 25 in each window, as the global figure divides
+      by N M - 1. It needs frames of at least 5 by 5 and is None otherwise.
     - sigma_eps(c) follows equations (20) to (24) on A - B. Random terms add in
       power, so R is replaced by the exact count sum of G^(2(y - 1)) for
       y = 1..R and not by S_R as in the paper. At G = 0.93 this gives a noise
@@ -374,7 +392,8 @@ def separate(frames, r_high=None):
 
     count = float(gain_sum(gain, [r_high])[0])
     power_count = float(power_sum(gain, [r_high])[0])
-    offset, readout, fpn, noise = {}, {}, {}, {}
+    offset, readout, fpn, local, noise = {}, {}, {}, {}, {}
+    windowed = min(a.shape[3:]) >= LOCAL_WINDOW
     for k, code in enumerate(frames.codes):
         adjusted_high = a[k, high] - gain ** r_high * b[k, high]
         adjusted_low = a[k, low] - gain * b[k, low]
@@ -388,6 +407,11 @@ def separate(frames, r_high=None):
         fixed_high = _fixed_variance(adjusted_high)
         fixed_low = _fixed_variance(adjusted_low)
         fpn[code] = _root((fixed_high - fixed_low) / (count ** 2 - 1))
+        local[code] = None
+        if windowed:
+            local_high = _local_variance(adjusted_high)
+            local_low = _local_variance(adjusted_low)
+            local[code] = _root((local_high - local_low) / (count ** 2 - 1))
 
         # random noise
         noisy_high = _temporal_variance(a[k, high] - b[k, high])
@@ -402,6 +426,8 @@ def separate(frames, r_high=None):
         offset_worst_pct=worst_offset,
         fpn_sigma_pct=fpn,
         fpn_worst_pct=max(fpn.values()),
+        fpn_local_pct=local,
+        fpn_local_worst_pct=max(local.values()) if windowed else None,
         noise_pct=noise,
         noise_mean_pct=float(np.mean(list(noise.values()))),
         readout_fpn=readout,
@@ -415,23 +441,27 @@ def separate(frames, r_high=None):
 
 def figures(result):
     """The printed figures, name to value, in print order."""
-    return {
+    values = {
         "errsep.gain": result.gain,
         "errsep.gain_error_pct": result.gain_error_pct,
         "errsep.offset_mean_pct": result.offset_mean_pct,
         "errsep.offset_worst_pct": result.offset_worst_pct,
         "errsep.fpn_sigma_pct": result.fpn_worst_pct,
+        "errsep.fpn_local_pct": result.fpn_local_worst_pct,
         "errsep.noise_pct": result.noise_mean_pct,
     }
+    return {name: value for name, value in values.items() if value is not None}
 
 
 def report(result):
     lines = [f"{name} = {value:.6g}" for name, value in figures(result).items()]
     lines.append(f"# per code, % FS per iteration, R = 1 and R = {result.r_high}")
-    lines.append(f"# {'code':>4} {'offset':>9} {'fpn':>9} {'noise':>9} {'readout':>9}")
+    lines.append(f"# {'code':>4} {'offset':>9} {'fpn':>9} {'local':>9} {'noise':>9} {'readout':>9}")
     for code in result.codes:
+        local = result.fpn_local_pct[code]
+        local = f"{local:>9.4f}" if local is not None else f"{'-':>9}"
         lines.append(f"# {code:>4} {result.offset_pct[code]:>9.4f} {result.fpn_sigma_pct[code]:>9.4f} "
-                     f"{result.noise_pct[code]:>9.4f} {result.readout_fpn[code]:>9.4f}")
+                     f"{local} {result.noise_pct[code]:>9.4f} {result.readout_fpn[code]:>9.4f}")
     return "\n".join(lines)
 
 

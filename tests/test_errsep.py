@@ -284,6 +284,52 @@ def test_fpn_worst_is_the_largest(fpn, worst):
     assert errsep.figures(result)["errsep.fpn_sigma_pct"] == result.fpn_worst_pct
 
 
+# local fixed pattern over 5 x 5 windows
+
+def plane_plant(slopes, fpn=0.0, rows=16, cols=16):
+    plant = quiet_plant([0.0] * 5, [fpn] * 5)
+    plant.rows, plant.cols, plant.fpn_plane = rows, cols, slopes
+    return plant
+
+
+def test_plane_leaves_only_its_window_variance():
+    # A plane of slopes gr and gc has the variance (gr^2 + gc^2) 50 / 24 in every
+    # 5 x 5 window, but over a 16 x 16 array it is much larger.
+    slopes = (0.02, -0.03)
+    result = errsep.separate(frame_set(plane_plant(slopes)))
+    local = math.sqrt((slopes[0] ** 2 + slopes[1] ** 2) * 50 / 24)
+    tilt = make_sets.plane(slopes, (16, 16))
+    for code in result.codes:
+        assert result.fpn_local_pct[code] == pytest.approx(local, rel=1e-9)
+        assert result.fpn_sigma_pct[code] == pytest.approx(np.std(tilt, ddof=1), rel=1e-9)
+    assert result.fpn_local_worst_pct < result.fpn_worst_pct / 3
+
+
+def test_independent_elements_read_alike_locally_and_globally(sets):
+    plant, _, result, _ = sets["lossy.frames"]
+    for k, code in enumerate(plant.codes):
+        assert result.fpn_local_pct[code] == pytest.approx(plant.fpn[k], rel=0.25)
+        assert result.fpn_local_pct[code] == pytest.approx(result.fpn_sigma_pct[code], rel=0.15)
+
+
+def test_local_figure_sees_through_a_plane():
+    plant = plane_plant((0.05, 0.05), fpn=0.1)
+    result = errsep.separate(frame_set(plant))
+    window = (0.05 ** 2 * 2) * 50 / 24
+    for code in result.codes:
+        assert result.fpn_sigma_pct[code] > 0.3
+        assert result.fpn_local_pct[code] == pytest.approx(math.sqrt(0.1 ** 2 + window), rel=0.15)
+
+
+def test_small_frames_have_no_local_figure():
+    plant = plane_plant((0.0, 0.0), fpn=0.1, rows=4, cols=8)
+    result = errsep.separate(frame_set(plant))
+    assert all(value is None for value in result.fpn_local_pct.values())
+    assert result.fpn_local_worst_pct is None
+    assert "errsep.fpn_local_pct" not in errsep.figures(result)
+    assert "errsep.fpn_sigma_pct" in errsep.figures(result)
+
+
 # file format
 
 def test_write_and_read_back(sets, tmp_path):
@@ -482,13 +528,14 @@ def test_cli_prints_the_figures(sets):
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
     names = ["errsep.gain", "errsep.gain_error_pct", "errsep.offset_mean_pct",
-             "errsep.offset_worst_pct", "errsep.fpn_sigma_pct", "errsep.noise_pct"]
-    assert [line.split(" = ")[0] for line in lines[:6]] == names
-    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines[:6]}
+             "errsep.offset_worst_pct", "errsep.fpn_sigma_pct", "errsep.fpn_local_pct",
+             "errsep.noise_pct"]
+    assert [line.split(" = ")[0] for line in lines[:7]] == names
+    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines[:7]}
     for name, value in errsep.figures(result).items():
         assert printed[name] == pytest.approx(value, rel=1e-5, abs=1e-9)
     assert printed["errsep.gain_error_pct"] == pytest.approx((1 - printed["errsep.gain"]) * 100, rel=1e-4)
-    table = lines[6:]
+    table = lines[7:]
     assert table and all(line.startswith("#") for line in table)
     assert sum(line.split()[1] in ("0", "64", "128", "192", "255") for line in table) == 5
 

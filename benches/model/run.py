@@ -151,6 +151,8 @@ def main():
     fpn_mean = sum(fitted.fpn_sigma_pct.values()) / len(fitted.fpn_sigma_pct)
     print(f"model_fpn_sigma_pct = {fpn_mean:.6g}")
     print(f"model_fpn_sigma_in_pct = {fpn_sigma:.6g}")
+    local_mean = sum(fitted.fpn_local_pct.values()) / len(fitted.fpn_local_pct)
+    print(f"model_fpn_local_pct = {local_mean:.6g}")
     print(f"model_noise_pct = {fitted.noise_mean_pct:.6g}")
     print(f"model_noise_in_pct = {noise:.6g}")
 

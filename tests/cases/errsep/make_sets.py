@@ -33,6 +33,7 @@ class Plant:
     readout_fpn: float
     codes: list = None
     shuffle: bool = False
+    fpn_plane: tuple = (0.0, 0.0)
 
     def __post_init__(self):
         if self.codes is None:
@@ -78,6 +79,13 @@ def centred(rng, sigma, shape):
     return draw - draw.mean()
 
 
+def plane(slopes, frame):
+    """A centred plane across the array, slopes in % FS per row and per column."""
+    rows, cols = np.meshgrid(np.arange(frame[0]), np.arange(frame[1]), indexing="ij")
+    tilt = slopes[0] * rows + slopes[1] * cols
+    return tilt - tilt.mean()
+
+
 def simulate(plant):
     """Frames A and B of shape (codes, repeats, Q, rows, cols), in % FS."""
     rng = np.random.default_rng(plant.seed)
@@ -88,7 +96,7 @@ def simulate(plant):
 
     for k, loaded in enumerate(plant.loaded):
         # the array means of delta and F are E0 and F(c) by definition
-        delta = centred(rng, plant.fpn[k], frame)
+        delta = centred(rng, plant.fpn[k], frame) + plane(plant.fpn_plane, frame)
         readout = plant.readout_offset[k] + centred(rng, plant.readout_fpn, frame)
         step = plant.offset[k] + delta
 
