@@ -30,6 +30,10 @@ SIZES = {
     "xmdc": ("pfet_lvt", 6, 1.5, 2),
     "xmoc": ("pfet_lvt", 6, 1.5, 2),
 
+    # output branch switch and its kick cancel on vcasp
+    "xsw": ("pfet_lvt", 1.68, 0.35, 1),
+    "xkc": ("pfet_lvt", 0.42, 1, 1),
+
     # output dump between loads
     "xld1": ("nfet", 0.42, 0.15, 1),
     "xld2": ("pfet", 0.84, 0.15, 1),
@@ -52,6 +56,11 @@ ROWS = {
     "mirror": ({"xmd": 5.53, "xmo": 11.3}, 2),
     "cascodes": ({"xmdc": 5.99, "xmoc": 11.76}, 1.5),
 }
+
+# The branch switch and the cancel capacitor stand beside the PMOS rows, inside
+# their ring, at these x offsets from the mirror row's right end and heights
+# from the ring's lower edge. Both stay between the li ties of the right dummies.
+SWITCH = {"xsw": (0.35, 2.32), "xkc": (1.67, 4.7)}
 
 # Clearances in a ring. Diffusion stands CLEAR above the bar below it, and the
 # gate bar stays BAR_CLEAR under the bar above. A dummy gate keeps DUMMY_SPACE
@@ -189,10 +198,11 @@ def draw():
     lower = row(cell, "mirror", dx, y0 + RING + CLEAR)
     upper = row(cell, "cascodes", dx, snap(lower["y"] + over(lower) + 0.54))
     mirror_top = snap(upper["y"] + over(upper) + BAR_CLEAR + RING)
+    side = {name: place(cell, name, snap(lower["span"][1] + x), snap(y0 + y)) for name, (x, y) in SWITCH.items()}
     x0 = snap(min(lower["span"][0], upper["span"][0]) - RING_SPACE - RING)
-    x1 = snap(max(lower["span"][1], upper["span"][1]) + RING_SPACE + RING)
+    x1 = snap(max(device["right"] for device in side.values()) + RING_SPACE + RING)
     guard_ring(cell, x0, x1, y0, mirror_top, "p")
-    pmos = list(lower["devices"].values()) + list(upper["devices"].values())
+    pmos = list(lower["devices"].values()) + list(upper["devices"].values()) + list(side.values())
     for layer, grow in (("psdm", 0.125), ("lvtn", 0.18)):
         implant(cell, layer, pmos, grow)
     for pair in (lower, upper):
@@ -212,7 +222,8 @@ def draw():
     implant(cell, "lvtn", rows.values(), 0.18)
 
     # output dump beside the NMOS rings, its inverter's PMOS in the well
-    load_x = ring_right + 1.11
+    outer = max(ring_right, x1)
+    load_x = outer + 1.11
     dump = {"xld1": place(cell, "xld1", load_x, 7.0), "xdump": place(cell, "xdump", load_x, 9.0),
             "xld2": place(cell, "xld2", load_x, 15.0)}
     for name in ("xld1", "xdump"):
@@ -289,19 +300,28 @@ def draw():
         box(cell, "li", x - 0.085, x + 0.085, y0 + RING - 0.1, device["columns"][0] + 0.2)
     wire(cell, "li", mirror["xmd"]["gate"], mirror["xmo"]["gate"])
 
-    # Cascode sources join in a comb over the top bar and drop to the mirror
-    # drains. The cascode drains drop to the common-gate combs, and dn meets the
-    # mirror's gate line on the way.
+    # Cascode sources join in a comb over the top bar. On the diode side the
+    # comb drops to the mirror drain, on the output side it runs on to the
+    # switch, whose source takes xmo's drain (po). The cascode drains drop to
+    # the common-gate combs, and dn meets the mirror's gate line on the way.
     top_comb = mirror_top - RING / 2
     jog = mirror_line + 0.4
+    switch, cancel = side["xsw"], side["xkc"]
     for name, cascode in (("xmd", "xmdc"), ("xmo", "xmoc")):
         source, drain = cascodes[cascode]["source"], cascodes[cascode]["drain"][0]
         strap(cell, mirror[name]["drain"][0], mirror[name], jog)
-        wire(cell, "met1", (mirror[name]["drain"][0], jog), (source[-1], jog))
         strap(cell, source[0], cascodes[cascode], top_comb)
-        strap(cell, source[-1], cascodes[cascode], jog, top_comb)
-        wire(cell, "met1", (source[0], top_comb), (source[-1], top_comb))
         strap(cell, drain, cascodes[cascode], high_comb)
+        if name == "xmd":
+            wire(cell, "met1", (mirror[name]["drain"][0], jog), (source[-1], jog))
+            strap(cell, source[-1], cascodes[cascode], jog, top_comb)
+            wire(cell, "met1", (source[0], top_comb), (source[-1], top_comb))
+        else:
+            wire(cell, "met1", (mirror[name]["drain"][0], jog), (switch["source"][0], jog))
+            strap(cell, source[-1], cascodes[cascode], top_comb)
+            wire(cell, "met1", (source[0], top_comb), (switch["drain"][0], top_comb))
+    strap(cell, switch["source"][0], switch, jog)
+    strap(cell, switch["drain"][0], switch, top_comb)
     dn = cascodes["xmdc"]["drain"][0]
     square(cell, "mcon", dn, mirror_line, 0.17)
     wire(cell, "met1", (gates["xmcg"]["drain"][0], high_comb), (dn, high_comb))
@@ -316,6 +336,8 @@ def draw():
     wire(cell, "met1", (vcasp_x, cascode_line), (vcasp_x, long_y0 + 0.2))
     via(cell, vcasp_x, long_y0 + 0.2, "met1", "met2")
     wire(cell, "met2", (vcasp_x, long_y0 + 0.2), (vbr_x - 1.5, long_y0 + 0.2), (vbr_x - 1.5, top_port))
+    wire(cell, "met2", (vcasp_x, long_y0 + 0.2), (cancel["gate"][0], long_y0 + 0.2), cancel["gate"])
+    via(cell, *cancel["gate"], "li", "met2")
 
     # sources: n1 and g1 links at the row ends, vdd into the ring, vbr up the gate contacts
     n2, n1, g2, g1 = (rows[name] for name in ("xmn2", "xmn1", "xmg2", "xmg1"))
@@ -348,14 +370,14 @@ def draw():
     wire(cell, "met2", (sr_x, low_comb), (first, low_comb), (first, head))
 
     # vg from the common-gate line and from xmg2 to the MIM's top plate
-    riser, vg_y, vg_x = (gates["xmgr"]["right"] + gates["xmco"]["x"]) / 2, high_comb + 0.45, ring_right + 0.56
+    riser, vg_y, vg_x = (gates["xmgr"]["right"] + gates["xmco"]["x"]) / 2, high_comb + 0.45, outer + 0.56
     via(cell, riser, vg_line, "li", "met1")
     wire(cell, "met1", (riser, vg_line), (riser, vg_y))
     via(cell, riser, vg_y, "met1", "met2")
     wire(cell, "met2", (riser, vg_y), (vg_x, vg_y), (vg_x, middle(g2)))
     via(cell, vg_x, middle(g2), "met1", "met2")
     square(cell, "mcon", g2["drain"][0], middle(g2), 0.17)
-    wire(cell, "met1", (vg_x, middle(g2)), (landing, middle(g2)))
+    wire(cell, "met1", (min(vg_x, g2["drain"][0] - 0.1), middle(g2)), (landing, middle(g2)))
     via(cell, landing, middle(g2), "met1", "met4")
     wire(cell, "met4", (landing, middle(g2)), (mim_x + 1.0, middle(g2)))
 
@@ -369,7 +391,14 @@ def draw():
         wire(cell, "met1", (device["drain"][0], middle(device)), (ldb_x, middle(device)))
         via(cell, ldb_x, middle(device), "met1", "met2")
         via(cell, *device["gate"], "li", "met3")
-    wire(cell, "met2", (ldb_x, middle(ld1)), (ldb_x, middle(ld2)))
+    # ldb on to the switch gate and both plates of the cancel capacitor
+    plate_y = middle(cancel)
+    wire(cell, "li", switch["gate"], (cancel["source"][0], switch["gate"][1]), (cancel["source"][0], plate_y))
+    for x in (cancel["source"][0], cancel["drain"][0]):
+        strap(cell, x, cancel, plate_y)
+    wire(cell, "met1", (cancel["source"][0], plate_y), (ldb_x, plate_y))
+    via(cell, ldb_x, plate_y, "met1", "met2")
+    wire(cell, "met2", (ldb_x, middle(ld1)), (ldb_x, plate_y))
     via(cell, *xdump["gate"], "li", "met1")
     wire(cell, "met1", xdump["gate"], (ldb_x, xdump["gate"][1]))
     via(cell, ldb_x, xdump["gate"][1], "met1", "met2")

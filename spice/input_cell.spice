@@ -42,8 +42,8 @@ xmsb icode ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 * The replica sink sits under its own common-gate device, so its drain is at
 * the level of icode at code 0 and the two sinks match there.
 xmo po dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4.2 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmoca out vcasp po vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmocb out vcasp po vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmoca out vcasp pc vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmocb out vcasp pc vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmcoa out vg so vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcob out vg so vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcoc out vg so vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -51,11 +51,34 @@ xmcod out vg so vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xmsoa so ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsob so ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Between loads the output current is dumped to vss. Left open, out would rise
-* to vdd and xmo would fall into zero-current triode, and its gate charge
-* would kick the diode node.
+* ld line
+* Outside a transfer with ld high the output branch is off. The input side
+* stays on, because the code current keeps flowing and would otherwise charge
+* the pin capacitance and dump it into the next LOAD.
 xld1 ldb ld vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xld2 ldb ld vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* branch switch between xmo and its cascodes
+* With it open, xmo rests in zero-current triode on dn and the cascodes drop
+* below threshold, so vcasp only loses their small saturation charge. We did
+* not switch the cascode gates to vdd instead, because the gates would then
+* bring their charge from vdd into vcasp at every ld rise and take none back
+* at the fall, which no anti-phase capacitor cancels.
+* lvt at 1.68/0.35 drops 8 mV at typical and 13 mV at slow_cold (code 128), so
+* xmo's drain sits that much above xmd's and the cell's gain drops by 0.05 to
+* 0.12 %. Every % FS figure is scaled by the cell's own full-scale read, so the
+* diode side has no matching switch.
+xsw po ldb pc vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* kick cancel for vcasp
+* Inverted while ld is low, so its channel charge moves against that of the
+* cascodes at both edges. It leaves under 1 mV on vcasp 87.5 ns after either
+* edge at every corner, against about 3.5 mV without it at typical. At 0.42/1.5
+* it overshot to about 1 mV the other way.
+xkc ldb vcasp ldb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* out held at vss while ld is low, so the replica sink carries nothing and
+* the bus switch opens and closes onto a known level
 xdump out ldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends input_cell
