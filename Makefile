@@ -13,7 +13,8 @@ PROGRAM_hold = 3
 PROGRAM_fpn = 4
 PROGRAM_repeats = 5
 PROGRAM_repeats_check = 6
-PHASES = $(foreach name,copy gain hold fpn repeats repeats_check,build/phases/$(name).vec)
+PROGRAM_wake = 7
+PHASES = $(foreach name,copy gain hold fpn repeats repeats_check wake,build/phases/$(name).vec)
 
 .PHONY: all demo rtl gmid layout layout-plot datasheet-plots test signoff check bench crossed clean
 

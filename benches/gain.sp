@@ -1,5 +1,6 @@
 gain: per-iteration copy gain from frames at R = 1 and R = 6, two codes
 * reg0 carries code 16 and reg2 code 240, each copied through its partner.
+* The readout sleeps over passes 2 to 4, as in the power mode.
 * Signs and the readout gain cancel in the ratio:
 *   G^5 = (A6(240) - A6(16)) / (A1(240) - A1(16)),  error_pct = abs(1 - G)
 
@@ -29,17 +30,17 @@ icode icode 0 pwl(0 {fs*code_low/255} {t0 + 3*400n} {fs*code_low/255}
 .control
 set num_threads=1
 save v(vout)
-let tstop = t0 + 33*400n
+let tstop = t0 + 35*400n
 tran 1n $&tstop 0 50n
 
-let frames = vector(33)
-foreach k 9 10 31 32
+let frames = vector(35)
+foreach k 9 10 33 34
   let ta = t0 + $k*400n + 300n
   let tb = t0 + $k*400n + 385n
   meas tran vk avg v(vout) from=$&ta to=$&tb
   let frames[$k] = vk
 end
-let ratio = (frames[32] - frames[31]) / (frames[10] - frames[9])
+let ratio = (frames[34] - frames[33]) / (frames[10] - frames[9])
 let g = ratio^(1/5)
 let error_pct = abs(1 - g) * 100
 echo "error_pct = $&error_pct"

@@ -17,6 +17,6 @@ aadc [pb2 pb1 pb0 rstn clk] [dpb2 dpb1 dpb0 drstn dclk] adc_in
 * d_cosim takes the first pin of a vector as its top bit, so both vectors are
 * listed from the top bit down. The 0.3 ns delay stands for clock to output.
 alogic [dpb2 dpb1 dpb0 drstn dclk]
-+ [dframe drd dld dsr3 dsr2 dsr1 dsr0 dsf3 dsf2 dsf1 dsf0
++ [dron dframe drd dld dsr3 dsr2 dsr1 dsr0 dsf3 dsf2 dsf1 dsf0
 + dsc3 dsc2 dsc1 dsc0 db3 db2 db1 db0 den3 den2 den1 den0] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/bank_cosim.vvp"] delay=0.3n

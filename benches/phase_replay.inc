@@ -5,5 +5,5 @@
 * .model phases d_source(input_file = ...). The logic takes nothing from the
 * analog side, so the lines are the same as in d_cosim, and the deck does
 * without the clock's breakpoints, which cost half of its time points.
-aphases [dframe drd dld dsr3 dsr2 dsr1 dsr0 dsf3 dsf2 dsf1 dsf0
+aphases [dron dframe drd dld dsr3 dsr2 dsr1 dsr0 dsf3 dsf2 dsf1 dsf0
 + dsc3 dsc2 dsc1 dsc0 db3 db2 db1 db0 den3 den2 den1 den0] phases

@@ -3,13 +3,13 @@
 // Top level for ngspice d_cosim, which passes one input and one output vector
 module bank_cosim (
     input  logic [4:0]  in,
-    output logic [22:0] out
+    output logic [23:0] out
 );
 
   logic clk;
   logic rst_n;
   logic [2:0] prog;
-  logic [1:0] op;
+  logic [2:0] op;
   logic [2:0] src;
   logic [2:0] dst;
   logic go;
@@ -45,6 +45,7 @@ module bank_cosim (
       .ld   (out[20]),
       .rd   (out[21]),
       .frame(out[22]),
+      .ron  (out[23]),
       .slot (slot)
   );
 

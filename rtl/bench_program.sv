@@ -9,16 +9,18 @@ module bench_program (
     input  logic       rst_n,
     input  logic [2:0] prog,
     input  logic [3:0] slot,
-    output logic [1:0] op,
+    output logic [2:0] op,
     output logic [2:0] src,
     output logic [2:0] dst,
     output logic       go
 );
 
-  localparam logic [1:0] OP_IDLE = 2'd0;
-  localparam logic [1:0] OP_LOAD = 2'd1;
-  localparam logic [1:0] OP_COPY = 2'd2;
-  localparam logic [1:0] OP_READ = 2'd3;
+  localparam logic [2:0] OP_IDLE = 3'd0;
+  localparam logic [2:0] OP_LOAD = 3'd1;
+  localparam logic [2:0] OP_COPY = 3'd2;
+  localparam logic [2:0] OP_READ = 3'd3;
+  localparam logic [2:0] OP_WAKE = 3'd4;
+  localparam logic [2:0] OP_SLEEP = 3'd5;
 
   localparam logic [2:0] PROG_PATTERN = 3'd0;
   localparam logic [2:0] PROG_COPY = 3'd1;
@@ -27,6 +29,7 @@ module bench_program (
   localparam logic [2:0] PROG_FPN = 3'd4;
   localparam logic [2:0] PROG_REPEATS = 3'd5;
   localparam logic [2:0] PROG_REPEATS_CHECK = 3'd6;
+  localparam logic [2:0] PROG_WAKE = 3'd7;
 
   // ctrl_phase samples on the edge leaving cycle 7
   localparam logic [3:0] STEP_CYCLE = 4'd8;
@@ -36,7 +39,7 @@ module bench_program (
 
   typedef struct packed {
     logic [7:0] count;
-    logic [1:0] op;
+    logic [2:0] op;
     logic [2:0] src;
     logic [2:0] dst;
   } entry_t;
@@ -48,6 +51,14 @@ module bench_program (
 
   function automatic entry_t stop();
     return {8'd0, OP_IDLE, 3'd0, 3'd0};
+  endfunction
+
+  function automatic entry_t wake();
+    return {8'd1, OP_WAKE, 3'd0, 3'd0};
+  endfunction
+
+  function automatic entry_t sleep();
+    return {8'd1, OP_SLEEP, 3'd0, 3'd0};
   endfunction
 
   function automatic entry_t load(input logic [2:0] to);
@@ -126,6 +137,8 @@ module bench_program (
           default: e = stop();                   // 18-
         endcase
 
+      // The readout sleeps over passes 2 to 4 and wakes nine transfers before
+      // the last reads.
       PROG_GAIN:
         case (index)
           6'd0: e = idle(2);                     // 0-1
@@ -138,29 +151,31 @@ module bench_program (
           6'd7: e = copy(3, 2);                  // 8
           6'd8: e = read(0);                     // 9
           6'd9: e = read(2);                     // 10
-          6'd10: e = copy(0, 1);                 // 11    pass 2
-          6'd11: e = copy(1, 0);                 // 12
-          6'd12: e = copy(2, 3);                 // 13
-          6'd13: e = copy(3, 2);                 // 14
-          6'd14: e = copy(0, 1);                 // 15    pass 3
-          6'd15: e = copy(1, 0);                 // 16
-          6'd16: e = copy(2, 3);                 // 17
-          6'd17: e = copy(3, 2);                 // 18
-          6'd18: e = copy(0, 1);                 // 19    pass 4
-          6'd19: e = copy(1, 0);                 // 20
-          6'd20: e = copy(2, 3);                 // 21
-          6'd21: e = copy(3, 2);                 // 22
-          6'd22: e = copy(0, 1);                 // 23    pass 5
-          6'd23: e = copy(1, 0);                 // 24
-          6'd24: e = copy(2, 3);                 // 25
-          6'd25: e = copy(3, 2);                 // 26
-          6'd26: e = copy(0, 1);                 // 27    pass 6
-          6'd27: e = copy(1, 0);                 // 28
-          6'd28: e = copy(2, 3);                 // 29
-          6'd29: e = copy(3, 2);                 // 30
-          6'd30: e = read(0);                    // 31
-          6'd31: e = read(2);                    // 32
-          default: e = stop();                   // 33-
+          6'd10: e = sleep();                    // 11
+          6'd11: e = copy(0, 1);                 // 12    pass 2
+          6'd12: e = copy(1, 0);                 // 13
+          6'd13: e = copy(2, 3);                 // 14
+          6'd14: e = copy(3, 2);                 // 15
+          6'd15: e = copy(0, 1);                 // 16    pass 3
+          6'd16: e = copy(1, 0);                 // 17
+          6'd17: e = copy(2, 3);                 // 18
+          6'd18: e = copy(3, 2);                 // 19
+          6'd19: e = copy(0, 1);                 // 20    pass 4
+          6'd20: e = copy(1, 0);                 // 21
+          6'd21: e = copy(2, 3);                 // 22
+          6'd22: e = copy(3, 2);                 // 23
+          6'd23: e = wake();                     // 24
+          6'd24: e = copy(0, 1);                 // 25    pass 5
+          6'd25: e = copy(1, 0);                 // 26
+          6'd26: e = copy(2, 3);                 // 27
+          6'd27: e = copy(3, 2);                 // 28
+          6'd28: e = copy(0, 1);                 // 29    pass 6
+          6'd29: e = copy(1, 0);                 // 30
+          6'd30: e = copy(2, 3);                 // 31
+          6'd31: e = copy(3, 2);                 // 32
+          6'd32: e = read(0);                    // 33
+          6'd33: e = read(2);                    // 34
+          default: e = stop();                   // 35-
         endcase
 
       PROG_HOLD:
@@ -244,6 +259,29 @@ module bench_program (
               if (check_position < 8'd6) e = check_position[0] ? copy(1, 0) : copy(0, 1);
               else e = check_position[0] ? copy(0, 1) : copy(1, 0);
           endcase
+
+      // V0 and the input cell's code 255 read with the readout on since reset,
+      // then after it has slept for one transfer and for ten, each time woken
+      // eight transfers before the reads. Each pair of reads follows idle
+      // transfers, so the three pairs differ only in the readout's history.
+      PROG_WAKE:
+        case (index)
+          6'd0: e = idle(12);                    // 0-11
+          6'd1: e = read(NOTHING);               // 12    V0, always on
+          6'd2: e = read(INPUT_CELL);            // 13    code 255, always on
+          6'd3: e = sleep();                     // 14
+          6'd4: e = wake();                      // 15
+          6'd5: e = idle(7);                     // 16-22
+          6'd6: e = read(NOTHING);               // 23    V0 after 0.4 us asleep
+          6'd7: e = read(INPUT_CELL);            // 24    code 255 after 0.4 us
+          6'd8: e = sleep();                     // 25
+          6'd9: e = idle(9);                     // 26-34
+          6'd10: e = wake();                     // 35
+          6'd11: e = idle(7);                    // 36-42
+          6'd12: e = read(NOTHING);              // 43    V0 after 4 us asleep
+          6'd13: e = read(INPUT_CELL);           // 44    code 255 after 4 us
+          default: e = stop();                   // 45-
+        endcase
 
       default: e = stop();
     endcase

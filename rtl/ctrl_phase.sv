@@ -4,11 +4,13 @@
 // a falling-edge flop, and a flop is set only when the line stays high for both half
 // periods it covers. Only one OR input can move at any edge, so the lines are
 // glitch-free as long as no line is high for a single half period alone.
+// The readout's bias (ron) is a program-level level: WAKE and SLEEP are idle
+// transfers that move it at h = 16, where no other line has an edge.
 
 module ctrl_phase (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic [1:0] op,
+    input  logic [2:0] op,
     input  logic [2:0] src,
     input  logic [2:0] dst,
     input  logic       go,
@@ -20,13 +22,16 @@ module ctrl_phase (
     output logic       ld,
     output logic       rd,
     output logic       frame,
+    output logic       ron,
     output logic [3:0] slot
 );
 
-  localparam logic [1:0] OP_IDLE = 2'd0;
-  localparam logic [1:0] OP_LOAD = 2'd1;
-  localparam logic [1:0] OP_COPY = 2'd2;
-  localparam logic [1:0] OP_READ = 2'd3;
+  localparam logic [2:0] OP_IDLE = 3'd0;
+  localparam logic [2:0] OP_LOAD = 3'd1;
+  localparam logic [2:0] OP_COPY = 3'd2;
+  localparam logic [2:0] OP_READ = 3'd3;
+  localparam logic [2:0] OP_WAKE = 3'd4;
+  localparam logic [2:0] OP_SLEEP = 3'd5;
 
   // Half-period edges
   // sf rises one half period before sr falls, so X and the bus are pulled to
@@ -45,7 +50,14 @@ module ctrl_phase (
   localparam logic [3:0] SAMPLE_CYCLE = 4'd7;
   localparam logic [3:0] LAST_CYCLE = 4'd15;
 
+  // ron moves on the rising edge that starts h = 16, in the middle of an idle
+  // transfer, so the vcasn and vcasp charge of the readout's gates is back long
+  // before the next en edge at h = 31
+  localparam logic [3:0] RON_CYCLE = 4'd7;
+
   typedef struct packed {
+    logic       wake;
+    logic       sleep;
     logic       read;
     logic       rd;
     logic       ld;
@@ -66,7 +78,7 @@ module ctrl_phase (
   } lines_t;
 
   // Refused instructions decode to an empty transfer
-  function automatic transfer_t decode(input logic [1:0] op_in, input logic [2:0] src_in,
+  function automatic transfer_t decode(input logic [2:0] op_in, input logic [2:0] src_in,
                                        input logic [2:0] dst_in, input logic go_in);
     transfer_t t;
     t = '0;
@@ -89,7 +101,9 @@ module ctrl_phase (
             if (src_in < 3'd4) t.source = 4'b0001 << src_in[1:0];
             else if (src_in == 3'd4) t.ld = 1'b1;
           end
-        OP_IDLE: ;
+        OP_WAKE: t.wake = 1'b1;
+        OP_SLEEP: t.sleep = 1'b1;
+        default: ;
       endcase
     end
     return t;
@@ -154,6 +168,13 @@ module ctrl_phase (
       ? lines_at(current, upcoming_used, H_LAST) & lines_at(upcoming, 4'b0, 5'd0)
       : lines_at(current, upcoming_used, {cycle, 1'b1})
         & lines_at(current, upcoming_used, {cycle_next, 1'b0});
+
+  // Readout bias, on after reset
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) ron <= 1'b1;
+    else if (cycle == RON_CYCLE && current.wake) ron <= 1'b1;
+    else if (cycle == RON_CYCLE && current.sleep) ron <= 1'b0;
+  end
 
   // Rising-edge half. cycle resets to 15 so that the first edge after release opens
   // a transfer. That transfer is always IDLE, and the first sampled instruction runs

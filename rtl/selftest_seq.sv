@@ -3,6 +3,8 @@
 // and reads X again as frame A, issuing one instruction per transfer to ctrl_phase.
 // frame_b and frame_a pass on ctrl_phase's frame strobe during those two reads, and
 // a start with R outside 1..6 or with X = Y is refused with error and issues nothing.
+// The readout stays biased (ron high) from reset on, because frame B and frame A are
+// only a few transfers apart.
 
 module selftest_seq (
     input  logic       clk,
@@ -22,13 +24,14 @@ module selftest_seq (
     output logic [3:0] sf,
     output logic [3:0] sr,
     output logic       ld,
-    output logic       rd
+    output logic       rd,
+    output logic       ron
 );
 
-  localparam logic [1:0] OP_IDLE = 2'd0;
-  localparam logic [1:0] OP_LOAD = 2'd1;
-  localparam logic [1:0] OP_COPY = 2'd2;
-  localparam logic [1:0] OP_READ = 2'd3;
+  localparam logic [2:0] OP_IDLE = 3'd0;
+  localparam logic [2:0] OP_LOAD = 3'd1;
+  localparam logic [2:0] OP_COPY = 3'd2;
+  localparam logic [2:0] OP_READ = 3'd3;
 
   // ctrl_phase takes an instruction on the edge leaving cycle 7 and starts it at
   // the next cycle 0. We step on the edge leaving cycle 8, as bench_program does.
@@ -135,7 +138,7 @@ module selftest_seq (
   end
 
   // Instruction for ctrl_phase
-  logic [1:0] op;
+  logic [2:0] op;
   logic [2:0] src;
   logic [2:0] dst;
   logic go;
@@ -203,6 +206,7 @@ module selftest_seq (
       .ld   (ld),
       .rd   (rd),
       .frame(frame),
+      .ron  (ron),
       .slot (slot)
   );
 

@@ -10,9 +10,13 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 RTL = [REPO / "rtl" / name for name in ("bank_cosim.sv", "bench_program.sv", "ctrl_phase.sv")]
-LINES = ("frame rd ld sr3 sr2 sr1 sr0 sf3 sf2 sf1 sf0 sc3 sc2 sc1 sc0 "
+LINES = ("ron frame rd ld sr3 sr2 sr1 sr0 sf3 sf2 sf1 sf0 sc3 sc2 sc1 sc0 "
          "b3 b2 b1 b0 en3 en2 en1 en0").split()
 STOP_NS = 8000.0
+# The recording starts at the reset levels (ron high), where d_cosim starts its
+# outputs low and sets them one delay later, so edges before the reset release
+# are not compared.
+RELEASE_NS = 212.5
 
 
 def run(command, **options):
@@ -33,7 +37,7 @@ def recorded_edges(path):
         assert len(levels) == len(LINES), text
         if previous is not None:
             for line, old, new in zip(LINES, previous, levels):
-                if old != new and time_ns < STOP_NS:
+                if old != new and RELEASE_NS < time_ns < STOP_NS:
                     edges[line].append((round(time_ns + 0.15, 3), new))
         previous = levels
     return edges
@@ -77,7 +81,8 @@ wrdata live.txt {" ".join(f"v({line})" for line in LINES)}
             t1, v1 = after[2 * k], after[2 * k + 1]
             if (v0 - 0.9) * (v1 - 0.9) < 0:
                 crossing = t0 + (0.9 - v0) * (t1 - t0) / (v1 - v0)
-                found.append((round(crossing * 1e9, 3), v1 > 0.9))
+                if crossing * 1e9 > RELEASE_NS:
+                    found.append((round(crossing * 1e9, 3), v1 > 0.9))
         edges[line] = found
     return edges
 

@@ -14,7 +14,7 @@ module acquire;
   logic [7:0] code = 8'd0;
   logic busy, done, error, frame_b, frame_a;
   logic [3:0] en, b, sc, sf, sr;
-  logic ld, rd;
+  logic ld, rd, ron;
 
   always #12.5 clk = ~clk;
 
@@ -36,7 +36,8 @@ module acquire;
       .sf     (sf),
       .sr     (sr),
       .ld     (ld),
-      .rd     (rd)
+      .rd     (rd),
+      .ron    (ron)
   );
 
   copy_array #(

@@ -10,8 +10,8 @@ module record;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
-  logic [22:0] lines;
-  logic [22:0] written;
+  logic [23:0] lines;
+  logic [23:0] written;
 
   initial begin
     #0.16;
@@ -33,9 +33,9 @@ module record;
 
   integer fd;
 
-  task automatic put(input real time_ns, input logic [22:0] value);
+  task automatic put(input real time_ns, input logic [23:0] value);
     $fwrite(fd, "%.4fe-9", time_ns);
-    for (int i = 22; i >= 0; i--) $fwrite(fd, "%s", value[i] ? " 1s" : " 0s");
+    for (int i = 23; i >= 0; i--) $fwrite(fd, "%s", value[i] ? " 1s" : " 0s");
     $fwrite(fd, "\n");
     written = value;
   endtask
@@ -43,7 +43,8 @@ module record;
   initial begin
     fd = $fopen("phases.vec", "w");
     $fdisplay(fd, "* phase lines of bench program %0d, written by benches/phases/record.sv", PROG);
-    put(0.0, '0);
+    // reset levels: every line low, the readout biased
+    put(0.0, 24'h800000);
     #(STOP_NS);
     $fclose(fd);
     $finish;

@@ -18,16 +18,16 @@ aprog [prog2 prog1 prog0 rst_n clk] [d_prog2 d_prog1 d_prog0 d_rst_n d_clk] adc_
 
 * Sequencer
 * d_cosim maps the first pin of a vector to its most significant bit, so both
-* vectors are listed from bit 4 and bit 22 down to bit 0.
+* vectors are listed from bit 4 and bit 23 down to bit 0.
 abank [d_prog2 d_prog1 d_prog0 d_rst_n d_clk]
-+ [d_frame d_rd d_ld d_sr3 d_sr2 d_sr1 d_sr0 d_sf3 d_sf2 d_sf1 d_sf0
++ [d_ron d_frame d_rd d_ld d_sr3 d_sr2 d_sr1 d_sr0 d_sf3 d_sf2 d_sf1 d_sf0
 +  d_sc3 d_sc2 d_sc1 d_sc0 d_b3 d_b2 d_b1 d_b0 d_en3 d_en2 d_en1 d_en0] cosim
 .model cosim d_cosim simulation="ivlng" sim_args=["build/cosim/bank_cosim.vvp"] delay=1p
 
 * Output bridges
-aout [d_frame d_rd d_ld d_sr3 d_sr2 d_sr1 d_sr0 d_sf3 d_sf2 d_sf1 d_sf0
+aout [d_ron d_frame d_rd d_ld d_sr3 d_sr2 d_sr1 d_sr0 d_sf3 d_sf2 d_sf1 d_sf0
 +     d_sc3 d_sc2 d_sc1 d_sc0 d_b3 d_b2 d_b1 d_b0 d_en3 d_en2 d_en1 d_en0]
-+    [frame rd ld sr3 sr2 sr1 sr0 sf3 sf2 sf1 sf0
++    [ron frame rd ld sr3 sr2 sr1 sr0 sf3 sf2 sf1 sf0
 +     sc3 sc2 sc1 sc0 b3 b2 b1 b0 en3 en2 en1 en0] dac_out
 .model dac_out dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=0.3n t_fall=0.3n)
 

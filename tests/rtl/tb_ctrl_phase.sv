@@ -8,10 +8,12 @@ module tb_ctrl_phase;
   localparam int START_EDGES = 3;  // rising edges from reset release to h = 0 of transfer 0
   localparam int MAX_PLAN = 512;
 
-  localparam logic [1:0] IDLE = 2'd0;
-  localparam logic [1:0] LOAD = 2'd1;
-  localparam logic [1:0] COPY = 2'd2;
-  localparam logic [1:0] READ = 2'd3;
+  localparam logic [2:0] IDLE = 3'd0;
+  localparam logic [2:0] LOAD = 3'd1;
+  localparam logic [2:0] COPY = 3'd2;
+  localparam logic [2:0] READ = 3'd3;
+  localparam logic [2:0] WAKE = 3'd4;
+  localparam logic [2:0] SLEEP = 3'd5;
 
   // Edges from the timing table, in half periods from the start of a transfer
   localparam int H_SC_ON = 1;
@@ -21,10 +23,11 @@ module tb_ctrl_phase;
   localparam int H_FRAME_ON = 24;
   localparam int H_SF_OFF = 30;
   localparam int H_B_OFF = 31;
+  localparam int H_RON = 16;
 
   typedef struct packed {
     logic       go;
-    logic [1:0] op;
+    logic [2:0] op;
     logic [2:0] src;
     logic [2:0] dst;
   } instr_t;
@@ -56,16 +59,17 @@ module tb_ctrl_phase;
   logic [2:0] prog = 3'd0;
   instr_t drive = '0;
 
-  logic [1:0] program_op;
+  logic [2:0] program_op;
   logic [2:0] program_src;
   logic [2:0] program_dst;
   logic program_go;
 
-  logic [1:0] op;
+  logic [2:0] op;
   logic [2:0] src;
   logic [2:0] dst;
   logic go;
   lines_t lines;
+  logic ron;
   logic [3:0] slot;
 
   assign op = use_program ? program_op : drive.op;
@@ -99,6 +103,7 @@ module tb_ctrl_phase;
       .ld   (lines.ld),
       .rd   (lines.rd),
       .frame(lines.frame),
+      .ron  (ron),
       .slot (slot)
   );
 
@@ -136,7 +141,7 @@ module tb_ctrl_phase;
     run_name = name;
   endtask
 
-  task automatic add(input logic go_in, input logic [1:0] op_in, input logic [2:0] src_in,
+  task automatic add(input logic go_in, input logic [2:0] op_in, input logic [2:0] src_in,
                      input logic [2:0] dst_in);
     plan[plan_length] = {go_in, op_in, src_in, dst_in};
     plan_length++;
@@ -156,6 +161,14 @@ module tb_ctrl_phase;
 
   task automatic read(input int from);
     add(1'b1, READ, from[2:0], 3'd0);
+  endtask
+
+  task automatic wake();
+    add(1'b1, WAKE, 3'd0, 3'd0);
+  endtask
+
+  task automatic sleep();
+    add(1'b1, SLEEP, 3'd0, 3'd0);
   endtask
 
   // Reference model
@@ -225,6 +238,21 @@ module tb_ctrl_phase;
     return w;
   endfunction
 
+  // The readout is on after reset, and WAKE or SLEEP moves it at h = 16
+  function automatic logic expected_ron(input int k, input int h);
+    logic level;
+    instr_t i;
+    level = 1'b1;
+    for (int j = 0; j <= k; j++) begin
+      i = plan_at(j);
+      if (i.go && (j < k || h >= H_RON)) begin
+        if (i.op == WAKE) level = 1'b1;
+        if (i.op == SLEEP) level = 1'b0;
+      end
+    end
+    return level;
+  endfunction
+
   function automatic string line_names(input lines_t diff);
     string s;
     string names[23];
@@ -267,18 +295,21 @@ module tb_ctrl_phase;
     instr_t instr;
     lines_t want;
     logic [3:0] want_slot;
+    logic want_ron;
 
     if (!rst_n || edges < START_EDGES) begin
       k = -1;
       h = 0;
       want = '0;
       want_slot = 4'd15;
+      want_ron = 1'b1;
     end else begin
       half = 2 * (edges - START_EDGES) + (clk ? 0 : 1);
       k = half / 32;
       h = half % 32;
       want = expected_lines(k, h);
       want_slot = h / 2;
+      want_ron = expected_ron(k, h);
     end
 
     id = run * 1000 + k + 1;
@@ -294,12 +325,12 @@ module tb_ctrl_phase;
       end
     end
 
-    if (lines !== want || slot !== want_slot) begin
+    if (lines !== want || slot !== want_slot || ron !== want_ron) begin
       unit_ok = 0;
       if (reported < 20) begin
         reported++;
-        $display("  mismatch %0t %s h=%0d: wrong%s, slot %0d want %0d", $realtime, run_name, h,
-                 line_names(lines ^ want), slot, want_slot);
+        $display("  mismatch %0t %s h=%0d: wrong%s, slot %0d want %0d, ron %b want %b", $realtime,
+                 run_name, h, line_names(lines ^ want), slot, want_slot, ron, want_ron);
       end
     end
   endtask
@@ -319,9 +350,29 @@ module tb_ctrl_phase;
 
   initial for (int i = 0; i < 23; i++) last_toggle[i] = -HALF_PS;
 
+  // ron must never move on an en edge, because the readout's cascode gates
+  // take charge from vcasn as a register's do
+  longint ron_toggle = -1;
+  longint en_toggle = -2;
+  int ron_on_en = 0;
+  logic previous_ron = 1'b1;
+
+  always @(ron) begin
+    if (rst_n && ron !== previous_ron) begin
+      ron_toggle = longint'($realtime * 1000.0);
+      if (ron_toggle % HALF_PS != 0) off_grid++;
+      if (ron_toggle == en_toggle) ron_on_en++;
+    end
+    previous_ron = ron;
+  end
+
   always @(lines) begin
     longint now_ps;
     now_ps = longint'($realtime * 1000.0);
+    if (lines.en !== previous.en) begin
+      en_toggle = now_ps;
+      if (rst_n && now_ps == ron_toggle) ron_on_en++;
+    end
     for (int i = 0; i < 23; i++) begin
       if (lines[i] !== previous[i]) begin
         if (rst_n) begin
@@ -395,11 +446,13 @@ module tb_ctrl_phase;
       2: begin
         idle(2); load(0); idle(1); load(2);
         for (int pass = 1; pass <= 6; pass++) begin
+          if (pass == 5) wake();
           copy(0, 1); copy(1, 0); copy(2, 3); copy(3, 2);
-          if (pass == 1 || pass == 6) begin
-            read(0); read(2);
+          if (pass == 1) begin
+            read(0); read(2); sleep();
           end
         end
+        read(0); read(2);
       end
       3: begin
         idle(2); read(5); idle(1); read(4); idle(1); load(0); idle(1); load(2);
@@ -418,6 +471,11 @@ module tb_ctrl_phase;
         repeat (2) begin
           copy(0, 1); copy(1, 0); read(0);
         end
+      end
+      7: begin
+        idle(12); read(5); read(4);
+        sleep(); wake(); idle(7); read(5); read(4);
+        sleep(); idle(9); wake(); idle(7); read(5); read(4);
       end
       5, 6: begin
         read(4); read(5);
@@ -469,6 +527,17 @@ module tb_ctrl_phase;
     read(2);
     add(1, LOAD, 3'd2, 3'd2);
     read(4);
+    sleep();
+    read(4);          // a READ does not wake the readout
+    add(1, SLEEP, 3'd3, 3'd6);  // stray fields, already asleep
+    add(0, WAKE, 3'd0, 3'd0);   // go low
+    add(1, 3'd6, 3'd0, 3'd1);   // unused op codes are empty transfers
+    add(1, 3'd7, 3'd1, 3'd0);
+    wake();
+    copy(0, 1);       // straight after a WAKE
+    wake();           // already awake
+    add(1, WAKE, 3'd5, 3'd1);
+    sleep();
     load(0);          // ld back to back
     copy(0, 3);
     copy(3, 0);
@@ -479,13 +548,13 @@ module tb_ctrl_phase;
     repeat (9) @(posedge clk);
     @(negedge clk);
     #3.1;
-    check(lines.en == 4'b1001 && lines.b == 4'b1001 && lines.sf == 4'b0001,
-          "lines active before reset");
+    check(lines.en == 4'b1001 && lines.b == 4'b1001 && lines.sf == 4'b0001 && ron === 1'b0,
+          "lines active and the readout asleep before reset");
     rst_n = 1'b0;
     #1;
-    check(lines === '0, "every line low 1 ns after reset");
+    check(lines === '0 && ron === 1'b1, "every line low and ron high 1 ns after reset");
     repeat (23) @(posedge clk);
-    check(lines === '0, "lines stay low while reset is held");
+    check(lines === '0 && ron === 1'b1, "lines stay at their reset levels while reset is held");
     #7.3;
     rst_n = 1'b1;
 
@@ -504,11 +573,12 @@ module tb_ctrl_phase;
     run_program(4, "FPN");
     run_program(5, "REPEATS");
     run_program(6, "REPEATS_CHECK");
-    run_program(7, "unused program number");
+    run_program(7, "WAKE");
 
     close_unit();
     check(glitches == 0, $sformatf("%0d glitches", glitches));
     check(off_grid == 0, $sformatf("%0d edges off the half-period grid", off_grid));
+    check(ron_on_en == 0, $sformatf("ron moved on an en edge %0d times", ron_on_en));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "tb_ctrl_phase: %0d checks failed", failed);

@@ -29,6 +29,7 @@ module tb_selftest_reset;
   logic [3:0] sr;
   logic ld;
   logic rd;
+  logic ron;
 
   selftest_seq dut (
       .clk    (clk),
@@ -48,7 +49,8 @@ module tb_selftest_reset;
       .sf     (sf),
       .sr     (sr),
       .ld     (ld),
-      .rd     (rd)
+      .rd     (rd),
+      .ron    (ron)
   );
 
   always #(HALF) clk = ~clk;
@@ -71,16 +73,16 @@ module tb_selftest_reset;
     bit up;
     unknown = $isunknown(busy) + $isunknown(done) + $isunknown(error) + $isunknown(frame_b)
         + $isunknown(frame_a) + $isunknown(en) + $isunknown(b) + $isunknown(sc)
-        + $isunknown(sf) + $isunknown(sr) + $isunknown(ld) + $isunknown(rd);
+        + $isunknown(sf) + $isunknown(sr) + $isunknown(ld) + $isunknown(rd) + $isunknown(ron);
     checks++;
     unknown_outputs += unknown;
     up = en !== 4'b0 || b !== 4'b0 || sc !== 4'b0 || sf !== 4'b0 || sr !== 4'b0 || ld !== 1'b0
-        || rd !== 1'b0 || frame_b !== 1'b0 || frame_a !== 1'b0;
+        || rd !== 1'b0 || frame_b !== 1'b0 || frame_a !== 1'b0 || ron !== 1'b1;
     if (up) lines_up++;
     if ((unknown != 0 || up) && reported < 10) begin
       reported++;
-      $display("%0t %s: %0d outputs unknown, en %b b %b sc %b sf %b sr %b ld %b rd %b", $realtime,
-               when, unknown, en, b, sc, sf, sr, ld, rd);
+      $display("%0t %s: %0d outputs unknown, en %b b %b sc %b sf %b sr %b ld %b rd %b ron %b",
+               $realtime, when, unknown, en, b, sc, sf, sr, ld, rd, ron);
     end
   endtask
 

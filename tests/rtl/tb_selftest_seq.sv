@@ -41,6 +41,7 @@ module tb_selftest_seq;
   logic [3:0] sr;
   logic ld;
   logic rd;
+  logic ron;
 
   selftest_seq dut (
       .clk    (clk),
@@ -60,7 +61,8 @@ module tb_selftest_seq;
       .sf     (sf),
       .sr     (sr),
       .ld     (ld),
-      .rd     (rd)
+      .rd     (rd),
+      .ron    (ron)
   );
 
   copy_array #(
