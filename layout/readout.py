@@ -15,6 +15,8 @@ SIZES = {
     "xcgn": ("nfet_lvt", 0.42, 0.15, 1),
     "xcgp": ("pfet", 0.42, 0.15, 1),
     "xcgd": ("nfet", 0.42, 0.15, 1),
+    "xcn1": ("nfet", 0.42, 0.15, 1),
+    "xcn2": ("pfet", 0.84, 0.15, 1),
 
     # input bias
     "xmj": ("pfet_lvt", 1.2, 5, 1),
@@ -31,6 +33,10 @@ SIZES = {
     "xmpdc": ("pfet_lvt", 6, 1.5, 1),
     "xmpo": ("pfet_lvt", 2.4, 6, 1),
     "xmpoc": ("pfet_lvt", 6, 1.5, 1),
+
+    # kick cancel on vbr and vcasp
+    "xkr": ("pfet_lvt", 0.42, 3.75, 1),
+    "xkc": ("pfet_lvt", 7.6, 1.5, 2),
 }
 
 # Load resistor: W and L (um)
@@ -189,6 +195,14 @@ def draw():
     # PMOS mirror group, sharing the bias group's right bar
     mp, mpdc, mpoc, p_x1 = mirror_group(cell, "pmos", b_x1 - BAR, p1, p2, p_y0, p_y1, pair_length, length)
 
+    # kick cancel group, sharing the PMOS mirror group's right bar
+    c_x0 = p_x1 - BAR
+    xc = c_x0 + INSET
+    kr = device(cell, "xkr", xc, p1)
+    kc = device(cell, "xkc", xc, p2)
+    c_x1 = max(kr["right"], kc["right"]) + INSET
+    ring(cell, c_x0, c_x1, p_y0, p_y1, "p", lvt=True)
+
     # NMOS mirror group, left, under the bias group
     mn, mic, moc, n_x1 = mirror_group(cell, "nmos", MARGIN, n1, n2, n_y0, n_y1, pair_length, length)
 
@@ -208,13 +222,14 @@ def draw():
     xg = g_x0 + INSET
     g1 = n_y0 + BAR + CLEAR
     lower = {name: device(cell, name, xg + k * LOGIC_STEP, g1, LOGIC_PITCH)
-             for k, name in enumerate(("xen1", "xen3", "xcgn", "xcgd"))}
-    g_x1 = lower["xcgd"]["right"] + INSET
+             for k, name in enumerate(("xen1", "xen3", "xcgn", "xcgd", "xcn1"))}
+    g_x1 = lower["xcn1"]["right"] + INSET
     gn_y1 = g1 + 0.42 + 0.495 + 0.4 + BAR
     gp_y0 = gn_y1 + 0.8
     g2 = gp_y0 + BAR + CLEAR
     upper = {name: device(cell, name, xg + k * LOGIC_STEP, g2, LOGIC_PITCH)
              for k, name in enumerate(("xen2", "xen4", "xcgp"))}
+    upper["xcn2"] = device(cell, "xcn2", xg + 4 * LOGIC_STEP, g2, LOGIC_PITCH)
     gp_y1 = g2 + 0.84 + 0.495 + 0.4 + BAR
     ring(cell, g_x0, g_x1, n_y0, gn_y1, "n")
     ring(cell, g_x0, g_x1, gp_y0, gp_y1, "p")
@@ -226,13 +241,29 @@ def draw():
     width = g_x1 + MARGIN
     tap_rail(cell, 0, width, "n")
     tap_rail(cell, vdd_y, width, "p")
-    box(cell, "nwell", 0, p_x1 + 0.18, p_y0 - 0.18, vdd_y + 0.385)
+    box(cell, "nwell", 0, c_x1 + 0.18, p_y0 - 0.18, vdd_y + 0.385)
     box(cell, "nwell", 0, width, vdd_y - 0.5, vdd_y + 0.385)
 
     # supplies
     li_tie(cell, mn["drain"][0], mn["columns"][0], n_y0 + BAR)
     li_tie(cell, mp["drain"][0], mp["columns"][1], p_y1 - BAR)
     li_tie(cell, mj["drain"][0], mj["columns"][1], p_y1 - BAR)
+
+    # cancel: every column onto one metal 2 bar under xkc, vbr over the vdd rail
+    cancel_y = p_y0 + BAR + 0.17
+    columns = kc["source"] + kc["drain"] + kr["drain"]
+    strap(cell, kr, kr["source"][0], y0=cancel_y)
+    strap(cell, kr, kr["drain"][0], y0=cancel_y)
+    for x in kc["source"] + kc["drain"]:
+        strap(cell, kc, x, y0=cancel_y)
+    for x in columns:
+        stack(cell, x, cancel_y, "met1", "met2")
+    stack(cell, *kc["gate"], "li", "met2")
+    wire(cell, "met2", kc["gate"][0], kc["gate"][1], kc["gate"][0], mjc["gate"][1])
+    stack(cell, *kr["gate"], "li", "met2")
+    for (x0, y0), (x1, y1) in ((mj["gate"], (mj["gate"][0], vdd_y)), ((mj["gate"][0], vdd_y), (kr["gate"][0], vdd_y)),
+                               ((kr["gate"][0], vdd_y), kr["gate"])):
+        wire(cell, "met2", x0, y0, x1, y1)
 
     # NMOS mirror: di and dn straight up, in down to the pair's gate
     di, dn = mn["source"]
@@ -285,7 +316,7 @@ def draw():
     vcasp_y = mjc["gate"][1]
     for mos in (mjc, mpdc, mpoc):
         stack(cell, *mos["gate"], "li", "met2")
-    wire(cell, "met2", 0.3, vcasp_y, mpoc["gate"][0], vcasp_y)
+    wire(cell, "met2", 0.3, vcasp_y, kc["gate"][0], vcasp_y)
     stack(cell, *mj["gate"], "li", "met2")
     wire(cell, "met2", 0.3, mj["gate"][1], mj["gate"][0], mj["gate"][1])
     ncg_y = mic["gate"][1]
@@ -308,11 +339,14 @@ def draw():
         li_tie(cell, mos["source"][0], mos["columns"][0], n_y0 + BAR)
     for mos in (xen2, xen4):
         li_tie(cell, mos["source"][0], mos["columns"][0], gp_y0 + BAR)
-    for low, high in ((xen1, xen2), (xen3, xen4)):
+    xcn1, xcn2 = lower["xcn1"], upper["xcn2"]
+    li_tie(cell, xcn1["source"][0], xcn1["columns"][0], n_y0 + BAR)
+    li_tie(cell, xcn2["source"][0], xcn2["columns"][0], gp_y0 + BAR)
+    for low, high in ((xen1, xen2), (xen3, xen4), (xcn1, xcn2)):
         stack(cell, *low["gate"], "li", "met1")
         stack(cell, *high["gate"], "li", "met1")
         wire(cell, "met1", low["gate"][0], low["gate"][1], high["gate"][0], high["gate"][1])
-    for low, high in ((xen1, xen2), (xen3, xen4), (xcgn, xcgp)):
+    for low, high in ((xen1, xen2), (xen3, xen4), (xcgn, xcgp), (xcn1, xcn2)):
         strap(cell, low, low["drain"][0], y1=high["columns"][1])
         strap(cell, high, high["drain"][0])
     strap(cell, xcgn, xcgn["source"][0], y1=xcgp["columns"][1])
@@ -326,7 +360,8 @@ def draw():
     strap(cell, xcgd, xcgd["drain"][0], y1=tracks["ncg"])
     taps = {"end": [(xen3["drain"][0], None), xcgn["gate"]],
             "ncg": [(ncg_drop, ncg_y), (xcgn["drain"][0], None), (xcgd["drain"][0], None)],
-            "enb": [(xen1["drain"][0], None), (xen3["gate"][0], None), xcgp["gate"], xcgd["gate"]]}
+            "enb": [(xen1["drain"][0], None), (xen3["gate"][0], None), xcgp["gate"], xcgd["gate"],
+                    (xcn1["gate"][0], None)]}
     for net, points in taps.items():
         y = tracks[net]
         wire(cell, "met2", min(x for x, _ in points), y, max(x for x, _ in points), y)
@@ -334,6 +369,12 @@ def draw():
             if start is not None:
                 wire(cell, "met1", x, start, x, y)
             stack(cell, x, y, "met1", "met2")
+
+    # cancel up from the inverter to the bar under xkc
+    x = xcn2["drain"][0]
+    stack(cell, x, xcn2["columns"][1] - 0.17, "met1", "met2")
+    wire(cell, "met2", x, xcn2["columns"][1] - 0.17, x, cancel_y)
+    wire(cell, "met2", min(columns), cancel_y, x, cancel_y)
 
     # upper logic ring to the vdd rail
     x = g_x1 - 0.6

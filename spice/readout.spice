@@ -30,6 +30,24 @@ xmpdc pn vcasp pm vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=1
 xmpo po pn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=6 ad=0.7 as=0.7 pd=5.38 ps=5.38
 xmpoc vout vcasp po vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* kick cancel for vbr and vcasp
+* When en falls, xmj and the PMOS cascodes drop into zero-current triode and
+* their gates take charge from vbr and vcasp, and en rising gives it back. The
+* lines recover slowly, so a read 3.2 us after a wake still saw the kick. These
+* caps are inverted only while en is high, so their charge moves the other way.
+xcn1 cancel enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcn2 cancel enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* a quarter of the xmj gate, because xmj at 3 uA keeps about three quarters
+* of its channel charge in saturation (4.6 fC returned at slow_cold). W is the
+* minimum, so L is shorter than xmj's.
+xkr cancel vbr cancel vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3.75 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1.27 times one cascode gate at the same L, drawn as two fingers
+* The three cascodes give back 41 fC at slow_cold, 68 fC at typical and 80 fC
+* at fast_hot, which no single cap follows. This one gives 48 to 61 fC and
+* favours the cold corners, where the wake error was largest.
+xkca cancel vcasp cancel vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=1.5 ad=1.1 as=1.1 pd=8.18 ps=8.18
+xkcb cancel vcasp cancel vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=1.5 ad=1.1 as=1.1 pd=8.18 ps=8.18
+
 * load, about 140 kohm at 320 ohm/sq, so VOUT stays under 0.7 V, where the
 * output cascode still has room at 1.62 V
 xrl vout vss vss sky130_fd_pr__res_high_po w=0.35 l=140
