@@ -683,3 +683,10 @@ Findings after landing
      - medium
      - Documents name the gain program and this failure.
      - Not covered; no bench.
+   * - N3
+     - Idle transfers for SLEEP and WAKE inside the copy program cost
+       offset at fs_cold (0.268 % FS, code 224), through vcasn's recovery
+       from the turn-on.
+     - medium
+     - The copy program keeps the readout on; the gain program sleeps it.
+     - ``gain`` in the power mode; design runs in the failure notes.

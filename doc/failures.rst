@@ -805,3 +805,43 @@ the cascode leave X a window of about 0.38 V (fast_hot, lowest current) to
 needs a wider window, for example with transmission-gate switches on gc and
 the bus, so that Mc can carry more degeneration and the coarse sample keep
 its speed.
+
+Sleeping the readout inside the copy program
+--------------------------------------------
+The first power-mode copy program put SLEEP after frame A1, WAKE before
+iteration 5 and three idle transfers before frame A6, so that the readout
+slept over iterations 2 to 4 and woke eight transfers before the read. At
+fs_cold its offset row missed at five codes, worst 0.268 % FS per iteration
+at code 224, where the program without them reads 0.136 (copy bench on the
+extracted bank, signoff sim at fs_cold). Design runs at code 224 split it:
+
+======================================================  ==========
+copy program at fs_cold, code 224                       offset_pct
+======================================================  ==========
+as shipped, readout on, no idle transfer                0.136
+SLEEP, WAKE and the idle transfers before A6            0.268
+the same with IDLE for SLEEP and WAKE (readout on)      0.218
+SLEEP and WAKE each followed by an idle transfer        0.231
+the same with IDLE for SLEEP and WAKE (readout on)      0.211
+as above, vcasn held by an ideal source at 0.9333 V     0.082
+as shipped, vcasn held by an ideal source               0.096
+as above (IDLE), bias generator schematic               0.209
+the same with the OTA's tail at 0.42/20                 0.182
+======================================================  ==========
+
+Most of the cost is the idle transfers, not the readout: each turns both
+registers off and on again, and the one that is read next has just turned
+on. With vcasn ideal the idle transfers cost nothing. In the probe run the
+read register's cascode gate, which follows vcasn, sat 0.7 mV higher
+during the frame after an idle transfer than after a copy, and its coarse
+gate 50 to 80 uV higher. The OTA's slower loop is a small part of it. The
+copy program keeps the readout on, and the gain program, whose registers
+are off for two transfers between passes anyway, puts SLEEP and WAKE
+there. The vcasn source is to be redrawn for supply rejection, with a
+strong recovery from turn-ons, and the copy program can sleep the readout
+once that is done.
+
+The interleaved program in which every register is off for exactly one
+transfer between its transfers (README, Open items) is another matter:
+with vcasn ideal, code 240 still grew by 7.54 % FS from frame B to frame A6
+at fs_cold, against 8.12 with the drawn line.

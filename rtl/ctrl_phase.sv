@@ -4,8 +4,8 @@
 // a falling-edge flop, and a flop is set only when the line stays high for both half
 // periods it covers. Only one OR input can move at any edge, so the lines are
 // glitch-free as long as no line is high for a single half period alone.
-// The readout's bias (ron) is a program-level level: WAKE and SLEEP are idle
-// transfers that move it at h = 16, where no other line has an edge.
+// The readout's bias (ron) is a level that the program sets. WAKE and SLEEP are
+// idle transfers that move it at h = 16, where no other line has an edge.
 
 module ctrl_phase (
     input  logic       clk,
