@@ -460,15 +460,19 @@ and prints each log when all have ended.
 
 ## CI time
 
-The whole CI run (`bash .ci/run` on a clean clone of f039b79, 8 cores, an
-empty HOME) took 37.7 minutes, 2256 s of it from `make all` to the end of
-sign-off, and 250 CPU-minutes in all (the run's user time); its faults took
-206 s. The CI run of c43a7f1 took 37.2 minutes and 246 CPU-minutes, and the
-noise bench's coarse phase adds only seconds. The copy bench (85 runs), the
-mismatch run and the hold bench, whose program runs two holds of 266
-transfers in all (about 7.5 minutes a run), are most of the time. CI is
-over the 30 minutes it aims at. A run with `taskset -c 0,1` was not made;
-from the CPU time it would take more than 120 minutes.
+The whole CI run (`bash .ci/run` on a clean clone of d2a8bee, 8 cores, an
+empty HOME) took 18.3 minutes, 1099 s of it from `make all` to the end of
+sign-off. The same run held to two cores (`taskset -c 0,1 bash .ci/run`,
+another clean clone of d2a8bee) took 57.7 minutes and 112 CPU-minutes
+(user and system time), 3463 s of it from `make all` to the end of sign-off,
+with faults taking 191 s; its figures equal those of the 8-core run and of
+the sign-off run the documents quote. Both are under their aims of 30 and
+100 minutes. The CI run of f039b79 took 37.7 minutes and 250 CPU-minutes on
+8 cores, with the same benches less the wake bench; CPU time moves by about
+2x with the machine's load, so the two runs of d2a8bee are the ones to
+compare. In the run of f039b79 the copy bench (85 runs), the mismatch run
+and the hold bench, whose program runs two holds of 266 transfers in all,
+took most of the time.
 
 ## Open items
 
@@ -528,8 +532,6 @@ touch are met with them:
   inside its chain of copies cost offset at fs_cold (0.268 % FS at code
   224), because a register read right after its turn-on sees vcasn not yet
   settled; with vcasn ideal they cost nothing (same failure note).
-- CI took 37.7 minutes on 8 cores, over the 30 it aims at, and from its
-  CPU time a two-core machine would need more than 120 minutes (CI time).
 - model_agreement checks the steady gain; the model's first iteration is
   checked by the logic bench only (design review, M1a).
 - The transistor decks replay the bench programs, which issue the same
