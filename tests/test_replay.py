@@ -14,8 +14,8 @@ LINES = ("ron frame rd ld sr3 sr2 sr1 sr0 sf3 sf2 sf1 sf0 sc3 sc2 sc1 sc0 "
          "b3 b2 b1 b0 en3 en2 en1 en0").split()
 STOP_NS = 8000.0
 # The recording starts at the reset levels (ron high), where d_cosim starts its
-# outputs low and sets them one delay later, so edges before the reset release
-# are not compared.
+# outputs low and sets them one delay later, so before the reset release the
+# live logic has one edge of its own, ron rising within the first nanosecond.
 RELEASE_NS = 212.5
 
 
@@ -37,7 +37,7 @@ def recorded_edges(path):
         assert len(levels) == len(LINES), text
         if previous is not None:
             for line, old, new in zip(LINES, previous, levels):
-                if old != new and RELEASE_NS < time_ns < STOP_NS:
+                if old != new and time_ns < STOP_NS:
                     edges[line].append((round(time_ns + 0.15, 3), new))
         previous = levels
     return edges
@@ -81,8 +81,7 @@ wrdata live.txt {" ".join(f"v({line})" for line in LINES)}
             t1, v1 = after[2 * k], after[2 * k + 1]
             if (v0 - 0.9) * (v1 - 0.9) < 0:
                 crossing = t0 + (0.9 - v0) * (t1 - t0) / (v1 - v0)
-                if crossing * 1e9 > RELEASE_NS:
-                    found.append((round(crossing * 1e9, 3), v1 > 0.9))
+                found.append((round(crossing * 1e9, 3), v1 > 0.9))
         edges[line] = found
     return edges
 
@@ -99,6 +98,17 @@ def test_replay_matches_the_live_logic(tmp_path):
 
     live = live_edges(tmp_path)
     assert sum(len(edges) for edges in recorded.values()) > 50
+
+    def before_release(edges):
+        return {line: [edge for edge in found if edge[0] <= RELEASE_NS] for line, found in edges.items()}
+
+    early_live, early_recorded = before_release(live), before_release(recorded)
+    assert all(not found for found in early_recorded.values()), early_recorded
+    assert all(not found for line, found in early_live.items() if line != "ron"), early_live
+    assert len(early_live["ron"]) == 1 and early_live["ron"][0][1], early_live["ron"]
+    assert early_live["ron"][0][0] < 1.0, early_live["ron"]
+    live["ron"] = live["ron"][1:]
+
     for line in LINES:
         assert len(live[line]) == len(recorded[line]), line
         for (t_live, up_live), (t_recorded, up_recorded) in zip(live[line], recorded[line]):
